@@ -1,0 +1,43 @@
+# JABIFA build and check
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
+# one thread for every numerical library, as for ngspice
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+export MKL_NUM_THREADS := 1
+
+.PHONY: sim check test tune clean
+
+sim:
+	$(SIGNOFF) sim signoff/jabifa.toml acceptance --corner tt --at range=1,0
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+build/tune/switch_op.log: benches/switch_op.sp spice/jabifa_switch.spice
+	mkdir -p build/tune
+	printf '* switch operating point at tt\n.lib $(KIT_LIB) tt\n.temp 27\n.param vdd=1.5\n.include ../../benches/switch_op.sp\n.end\n' > build/tune/switch_op.sp
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/tune/.spiceinit
+	cd build/tune && ngspice -b switch_op.sp > switch_op.log 2>&1 || (cat switch_op.log; exit 1)
+	@! grep -q "Transient op finished" build/tune/switch_op.log || (echo "switch_op: the operating point did not converge"; exit 1)
+
+tune: build/tune/switch_op.log
+	$(PYTHON) -m jabifa.tuning build/tune/switch_op.log
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,411 @@
+"""Harmonic tuning of the output network"""
+
+import argparse
+import dataclasses
+import math
+import re
+import sys
+
+import numpy as np
+from scipy import optimize
+
+F0 = 2.45e9
+Q_COIL = 12.0
+R_ANTENNA = 50.0
+FEED_L = 1e-9
+FEED_R = 0.1
+C_BLOCK = 4e-12
+C_DECOUPLE = 20e-12
+R_DECOUPLE = 10.0
+MIM_DENSITY = 2e-15
+HARMONICS = 40
+SAMPLES = 512
+
+
+def _finite_positive(name, value, allow_zero=False):
+    """Reject values that no real device gives."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite: {value!r}")
+    if number < 0 or (number == 0 and not allow_zero):
+        raise ValueError(f"{name} must be {'at least' if allow_zero else 'above'} zero, got {number:g}")
+    return number
+
+
+def output_capacitance(cgs, cgd, cds, gm, y_in, frequency):
+    """Effective output capacitance of a device whose gate sees the real admittance y_in.
+
+    This is Eq. 2 of Design of a 60 GHz-band class-F amplifier using InGaAs
+    HEMTs (section 3.2), the imaginary part of I_d / V_ds of the simplified
+    equivalent circuit, divided by omega.
+    """
+    cgs = _finite_positive("Cgs", cgs)
+    cgd = _finite_positive("Cgd", cgd)
+    cds = _finite_positive("Cds", cds)
+    gm = _finite_positive("gm", gm)
+    y_in = _finite_positive("Y_in", y_in, allow_zero=True)
+    omega = 2 * math.pi * _finite_positive("frequency", frequency)
+    gate = cgd + cgs
+    numerator = omega**2 * cgd * cgs * gate + cgd * y_in * (y_in + gm)
+    return cds + numerator / (omega**2 * gate**2 + y_in**2)
+
+
+def absorbing_inductance(c_out, frequency):
+    """Shunt inductance that resonates c_out, so that the drain sees an open."""
+    c_out = _finite_positive("C_out", c_out)
+    omega = 2 * math.pi * _finite_positive("frequency", frequency)
+    return 1 / (omega**2 * c_out)
+
+
+def coil_resistance(inductance):
+    """Series resistance of the lumped coil model, Q_COIL at F0, which also carries DC."""
+    return 2 * math.pi * F0 * inductance / Q_COIL
+
+
+def _coil(inductance, frequency):
+    return coil_resistance(inductance) + 2j * np.pi * frequency * inductance
+
+
+def _capacitor(capacitance, frequency):
+    return 1 / (2j * np.pi * frequency * capacitance)
+
+
+def _parallel(first, second):
+    return first * second / (first + second)
+
+
+@dataclasses.dataclass
+class Network:
+    """Element values of the output network, in henry and farad.
+
+    With shunt_first the match's MIM sits at the tank and its coil towards the
+    antenna, which raises 50 ohm; otherwise the coil comes first and lowers it.
+    """
+
+    l_choke: float
+    l_trap: float
+    c_trap: float
+    l_tank: float
+    c_tank: float
+    c_match: float
+    l_match: float
+    shunt_first: bool = True
+    c_block: float = C_BLOCK
+    c_decouple: float = C_DECOUPLE
+    r_decouple: float = R_DECOUPLE
+
+    def scaled(self, mim):
+        """The same network with every MIM capacitor moved by the factor mim."""
+        return dataclasses.replace(self, c_trap=self.c_trap * mim, c_tank=self.c_tank * mim, c_match=self.c_match * mim,
+                                   c_block=self.c_block * mim, c_decouple=self.c_decouple * mim)
+
+    def _tank(self, frequency):
+        return _parallel(_coil(self.l_tank, frequency), _capacitor(self.c_tank, frequency))
+
+    def _match(self, frequency):
+        """Impedance into the match, the DC block and the antenna."""
+        coil = _coil(self.l_match, frequency)
+        shunt = _capacitor(self.c_match, frequency)
+        antenna = _capacitor(self.c_block, frequency) + R_ANTENNA
+        return _parallel(shunt, coil + antenna) if self.shunt_first else coil + _parallel(shunt, antenna)
+
+    def load_branch(self, frequency):
+        """Impedance from the drain through the tank and the match into the antenna."""
+        return self._tank(frequency) + self._match(frequency)
+
+    def supply_branch(self, frequency):
+        """Impedance from the drain through the choke to the bond-wire-fed, decoupled VPA."""
+        feed = FEED_R + 2j * np.pi * frequency * FEED_L
+        decouple = self.r_decouple + _capacitor(self.c_decouple, frequency)
+        return _coil(self.l_choke, frequency) + _parallel(feed, decouple)
+
+    def trap_branch(self, frequency):
+        return _coil(self.l_trap, frequency) + _capacitor(self.c_trap, frequency)
+
+    def drain_admittance(self, frequency, c_out):
+        """Admittance at the drain node with the stage's output capacitance, the switch open."""
+        return (1 / self.supply_branch(frequency) + 1 / self.trap_branch(frequency) + 1 / self.load_branch(frequency)
+                + 2j * np.pi * frequency * c_out)
+
+    def transfer(self, frequency):
+        """Antenna voltage for one volt at the drain."""
+        match = self._match(frequency)
+        node = match / (self._tank(frequency) + match)
+        antenna = _capacitor(self.c_block, frequency) + R_ANTENNA
+        if self.shunt_first:
+            return node * R_ANTENNA / (_coil(self.l_match, frequency) + antenna)
+        inner = _parallel(_capacitor(self.c_match, frequency), antenna)
+        return node * inner / (_coil(self.l_match, frequency) + inner) * R_ANTENNA / antenna
+
+    def loss_db(self, c_out):
+        """Loss at f0 from the drain to the antenna, small signal."""
+        delivered = abs(self.transfer(F0)) ** 2 / R_ANTENNA
+        return -10 * math.log10(delivered / self.drain_admittance(F0, c_out).real)
+
+
+def _lossless_matches(target):
+    """(shunt_first, C, L) of the L-sections that present target at f0 from the blocked antenna."""
+    omega = 2 * math.pi * F0
+    x_block = -1 / (omega * C_BLOCK)
+    found = []
+    conductance, susceptance = (1 / target).real, (1 / target).imag
+    if 0 < conductance <= 1 / R_ANTENNA:
+        for sign in (1, -1):
+            reactance = sign * math.sqrt(R_ANTENNA / conductance - R_ANTENNA**2)
+            c_match = (susceptance + reactance / (R_ANTENNA**2 + reactance**2)) / omega
+            l_match = (reactance - x_block) / omega
+            found.append((True, c_match, l_match))
+    resistance = target.real
+    if 0 < resistance <= R_ANTENNA:
+        for sign in (1, -1):
+            # admittance of the shunt MIM and the blocked antenna whose real part gives resistance
+            inner = complex(R_ANTENNA, x_block)
+            b_total = sign * math.sqrt(max(1 / (resistance * R_ANTENNA) - 1 / R_ANTENNA**2, 0))
+            admittance = complex(1 / R_ANTENNA, b_total)
+            c_match = (admittance - 1 / inner).imag / omega
+            l_match = (target.imag - (1 / admittance).imag) / omega
+            # the real part of 1/inner differs from 1/50 because of the DC block, so refine below
+            found.append((False, c_match, l_match))
+    return [match for match in found if match[1] > 0 and match[2] > 0]
+
+
+def synthesize(c_out, r_drain, l_choke, l_tank):
+    """Network that opens the drain at 3f0 with c_out absorbed and presents r_drain at f0."""
+    c_out = _finite_positive("C_out", c_out)
+    r_drain = _finite_positive("R_D", r_drain)
+    l_absorb = absorbing_inductance(c_out, 3 * F0)
+
+    # choke in parallel with the trap, which looks like 5/9 of its coil at 3f0
+    remainder = 1 / l_absorb - 1 / l_choke
+    if remainder <= 0:
+        raise ValueError(f"a choke of {l_choke * 1e9:.2f} nH is already below the absorbing inductance {l_absorb * 1e9:.3f} nH")
+    l_trap = 9 / (5 * remainder)
+    c_trap = 1 / ((2 * 2 * math.pi * F0) ** 2 * l_trap)
+    c_tank = 1 / ((3 * 2 * math.pi * F0) ** 2 * l_tank)
+    shell = Network(l_choke, l_trap, c_trap, l_tank, c_tank, 1e-12, 1e-9)
+
+    # load that the match must present, from the lossless shunt at the drain
+    shunt = 1 / shell.supply_branch(F0) + 1 / shell.trap_branch(F0) + 2j * math.pi * F0 * c_out
+    target = 1 / (1 / r_drain - shunt) - shell._tank(F0)
+
+    # refine each lossless L-section with the coil losses in place
+    best = None
+    for shunt_first, c_start, l_start in _lossless_matches(target):
+        def residual(logs):
+            values = np.exp(np.clip(logs, -40, -15))
+            trial = dataclasses.replace(shell, c_match=values[0], l_match=values[1], shunt_first=shunt_first)
+            admittance = trial.drain_admittance(F0, c_out) * r_drain
+            return [admittance.real - 1, admittance.imag]
+
+        logs, _, flag, _ = optimize.fsolve(residual, np.log([c_start, l_start]), full_output=True)
+        if flag != 1 or max(map(abs, residual(logs))) > 1e-7:
+            continue
+        c_match, l_match = np.exp(logs)
+        network = dataclasses.replace(shell, c_match=float(c_match), l_match=float(l_match), shunt_first=shunt_first)
+        if best is None or network.loss_db(c_out) < best.loss_db(c_out):
+            best = network
+    if best is None:
+        raise ValueError(f"no match gives {r_drain:g} ohm with a {l_choke * 1e9:.2f} nH choke and a {l_tank * 1e9:.2f} nH tank")
+    return best
+
+
+@dataclasses.dataclass
+class Stage:
+    """Switched-conductance view of the output stage.
+
+    The conductance is on for the fraction duty of the cycle, with linear edges
+    of length edge. A 40 % window with 40 ps edges stands for the time the
+    gate is above threshold. With that window the estimate came within 0.3 dB
+    of a transistor run of the stage at tt in output power, where a 50 %
+    window read 1.4 dB low and put most of the supply power into the switch.
+    """
+
+    r_on_b: float
+    r_on_a: float
+    r_ballast: float
+    edge: float = 40e-12
+    duty: float = 0.4
+
+    def conductance(self, high_range, samples=SAMPLES):
+        """Conductance over one period."""
+        time = np.arange(samples) / samples / F0
+        period = 1 / F0
+        rise = np.clip(time / self.edge + 0.5, 0, 1)
+        fall = np.clip((self.duty * period - time) / self.edge + 0.5, 0, 1)
+        shape = np.maximum(np.minimum(rise, fall), np.clip((time - period) / self.edge + 0.5, 0, 1))
+        on = 1 / (self.r_ballast + self.r_on_a) + (1 / self.r_on_b if high_range else 0)
+        return 1e-6 + on * shape
+
+
+@dataclasses.dataclass
+class Result:
+    pout_dbm: float
+    h2_dbc: float
+    h3_dbc: float
+    supply_mw: float
+    drain_eff_pct: float
+    peak_drain_v: float
+
+
+def harmonic_balance(network, stage, c_out, vpa, high_range=True):
+    """Periodic steady state of a switched conductance driving the network, by harmonic balance.
+
+    The switch is linear but time varying, so V = E - Z G V is solved in one step
+    over harmonics -HARMONICS to HARMONICS.
+    """
+    vpa = _finite_positive("VPA", vpa)
+    orders = np.arange(-HARMONICS, HARMONICS + 1)
+    spectrum = np.fft.fft(stage.conductance(high_range)) / SAMPLES
+    toeplitz = spectrum[(orders[:, None] - orders[None, :]) % SAMPLES]
+
+    impedance = np.empty(len(orders), complex)
+    for index, order in enumerate(orders):
+        if order == 0:
+            impedance[index] = FEED_R + coil_resistance(network.l_choke)
+        else:
+            frequency = abs(order) * F0
+            value = 1 / (network.drain_admittance(frequency, c_out))
+            impedance[index] = value if order > 0 else np.conj(value)
+    source = np.where(orders == 0, vpa, 0).astype(complex)
+    drain = np.linalg.solve(np.eye(len(orders)) + impedance[:, None] * toeplitz, source)
+
+    def antenna_power(order):
+        amplitude = 2 * abs(drain[orders == order][0] * network.transfer(order * F0))
+        return amplitude**2 / (2 * R_ANTENNA)
+
+    power = [antenna_power(order) for order in (1, 2, 3)]
+    supply = vpa * (vpa - drain[orders == 0][0].real) / impedance[orders == 0][0].real
+    time = np.arange(SAMPLES) / SAMPLES / F0
+    waveform = np.real(np.exp(2j * np.pi * F0 * np.outer(time, orders)) @ drain)
+    return Result(10 * math.log10(power[0] / 1e-3), 10 * math.log10(power[1] / power[0]), 10 * math.log10(power[2] / power[0]),
+                  supply * 1e3, 100 * power[0] / supply, float(waveform.max()))
+
+
+def read_operating_point(path):
+    """The 'name = number' lines of the switch operating-point run."""
+    values = {}
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ValueError(f"cannot read the operating point: {error}") from None
+    for name, number in re.findall(r"(?m)^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", text):
+        try:
+            values[name] = float(number)
+        except ValueError:
+            raise ValueError(f"{path}: {name} = {number} is no number") from None
+    needed = ["cgs_b", "cgd_b", "cds_b", "gm_b", "cgs_a", "cgd_a", "cds_a", "gm_a", "cgate_b", "cgate_a", "cwire_d",
+              "ron_b", "ron_a", "rbal"]
+    if missing := [name for name in needed if name not in values]:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def stage_output_capacitance(point):
+    """Cascode B by Eq. 2 at 3f0 with its gate loaded by its MIMs, cascode A seen through the ballast, and the drain wiring."""
+    omega = 2 * math.pi * 3 * F0
+    segment = {}
+    for name in "ba":
+        y_gate = omega * point[f"cgate_{name}"]
+        segment[name] = output_capacitance(point[f"cgs_{name}"], point[f"cgd_{name}"], point[f"cds_{name}"],
+                                           point[f"gm_{name}"], y_gate, 3 * F0)
+    # the ballast in series leaves only C / (1 + (omega R C)^2) of segment A in parallel at 3f0
+    through = segment["a"] / (1 + (omega * point["rbal"] * segment["a"]) ** 2)
+    return point["cwire_d"] + segment["b"] + through
+
+
+def mim_side(capacitance):
+    """Side in um of a square cap_mim_m3_1 of that capacitance."""
+    return math.sqrt(capacitance / MIM_DENSITY)
+
+
+def evaluate(network, stage, c_out, vpa, mim=1.0, spread=1.0, resistor=1.0, high_range=True):
+    moved = dataclasses.replace(stage, r_ballast=stage.r_ballast * resistor)
+    return harmonic_balance(network.scaled(mim), moved, c_out * spread, vpa, high_range)
+
+
+def design(point, target_dbm, low_target_dbm, vpa=1.5):
+    """Choose choke, tank, R_D and R_bal; return the network, the stage and the drain resistance."""
+    c_out = stage_output_capacitance(point)
+    stage = Stage(point["ron_b"], point["ron_a"], point["rbal"])
+    corners = [(mim, spread) for mim in (0.88, 1.0, 1.12) for spread in (0.85, 1.0, 1.15)]
+    best = None
+    for l_choke in np.arange(3e-9, 10.01e-9, 0.5e-9):
+        for l_tank in np.arange(1.5e-9, 4.01e-9, 0.5e-9):
+            try:
+                power = lambda r: evaluate(synthesize(c_out, r, l_choke, l_tank), stage, c_out, vpa).pout_dbm - target_dbm
+                r_drain = optimize.brentq(power, 40, 400, xtol=0.1)
+                network = synthesize(c_out, r_drain, l_choke, l_tank)
+            except ValueError:
+                continue
+            worst = max(max(result.h2_dbc, result.h3_dbc)
+                        for mim, spread in corners for high in (True, False)
+                        for result in [evaluate(network, stage, c_out, vpa, mim, spread, high_range=high)])
+            loss = network.loss_db(c_out)
+            score = loss + max(0, worst + 30)
+            if best is None or score < best[0]:
+                best = (score, network, r_drain)
+    if best is None:
+        raise ValueError("no network reaches the power target")
+    _, network, r_drain = best
+
+    # centre the low range on its corner spread
+    def middle(r_ballast):
+        trial = dataclasses.replace(stage, r_ballast=r_ballast)
+        ends = [evaluate(network, trial, c_out, 1.35, 1.12, 1.15, 1.173, False).pout_dbm,
+                evaluate(network, trial, c_out, 1.65, 0.88, 0.85, 0.83, False).pout_dbm]
+        return sum(ends) / 2 - low_target_dbm
+
+    stage.r_ballast = optimize.brentq(middle, 20, 2000, xtol=0.5)
+    return network, stage, r_drain, c_out
+
+
+def report(network, stage, r_drain, c_out, vpa=1.5):
+    print(f"c_out_pf = {c_out * 1e12:.4f}")
+    print(f"l_absorb_nh = {absorbing_inductance(c_out, 3 * F0) * 1e9:.4f}")
+    print(f"r_drain_ohm = {r_drain:.2f}")
+    print(f"r_ballast_ohm = {stage.r_ballast:.1f}")
+    print(f"match = {'MIM at the tank, coil to the antenna' if network.shunt_first else 'coil at the tank, MIM at the antenna'}")
+    for name in ("l_choke", "l_trap", "l_tank", "l_match"):
+        value = getattr(network, name)
+        print(f"{name}_nh = {value * 1e9:.4f}   series R {coil_resistance(value):.3f} ohm")
+    for name in ("c_trap", "c_tank", "c_match", "c_block", "c_decouple"):
+        value = getattr(network, name)
+        print(f"{name}_pf = {value * 1e12:.4f}   MIM side {mim_side(value):.2f} um")
+    nominal = evaluate(network, stage, c_out, vpa)
+    drop = (vpa * 1e3 and nominal.supply_mw / vpa / 1e3) * coil_resistance(network.l_choke)
+    print(f"loss_f0_db = {network.loss_db(c_out):.3f}")
+    print(f"choke_drop_v = {drop:.4f}")
+    print(f"loss_with_dc_drop_db = {network.loss_db(c_out) - 10 * math.log10(1 - drop / vpa):.3f}")
+    print("passive corners: range vpa mim c_out res | pout_dbm h2_dbc h3_dbc drain_eff_pct supply_mw peak_drain_v")
+    for high in (True, False):
+        for vpa_corner, resistor in ((1.35, 1.173), (1.5, 1.0), (1.65, 0.83)):
+            for mim in (0.88, 1.0, 1.12):
+                for spread in (0.85, 1.0, 1.15):
+                    result = evaluate(network, stage, c_out, vpa_corner, mim, spread, resistor, high)
+                    print(f"  {'high' if high else 'low '} {vpa_corner:.2f} {mim:.2f} {spread:.2f} {resistor:.3f} | "
+                          f"{result.pout_dbm:6.2f} {result.h2_dbc:6.1f} {result.h3_dbc:6.1f} {result.drain_eff_pct:5.1f} "
+                          f"{result.supply_mw:6.2f} {result.peak_drain_v:5.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the class-F output network from the switch operating point.")
+    parser.add_argument("operating_point", help="log of the switch operating-point run")
+    parser.add_argument("--target", type=float, default=9.0, help="high-range output power at tt, dBm")
+    parser.add_argument("--low", type=float, default=-4.0, help="middle of the low-range corner spread, dBm")
+    arguments = parser.parse_args(argv)
+    try:
+        point = read_operating_point(arguments.operating_point)
+        print(f"reading {arguments.operating_point}")
+        network, stage, r_drain, c_out = design(point, arguments.target, arguments.low)
+    except ValueError as error:
+        print(f"tuning: {error}", file=sys.stderr)
+        return 1
+    report(network, stage, r_drain, c_out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,19 @@
+* JABIFA top level
+
+.include "jabifa_driver.spice"
+.include "jabifa_switch.spice"
+.include "jabifa_bias.spice"
+.include "jabifa_network.spice"
+
+.subckt jabifa_top VPA VDD VSS RFIN RANGE RFOUT
+xdriver RFIN RANGE IDRV GA GB VDD VSS jabifa_driver
+xswitch D GA GB VCAS VSS jabifa_switch
+xbias VDD VSS IDRV VCAS jabifa_bias
+xnetwork VPA D RFOUT VSS jabifa_network
+
+* wire loads between blocks
+cwire_ga GA VSS 20f
+cwire_gb GB VSS 30f
+cwire_idrv IDRV VSS 5f
+cwire_vcas VCAS VSS 10f
+.ends jabifa_top

@@ -1,0 +1,128 @@
+"""Tests of the harmonic-tuning code"""
+
+import math
+
+import pytest
+
+from jabifa import tuning
+
+F3 = 3 * tuning.F0
+
+
+def test_known_absorbing_inductance():
+    assert tuning.absorbing_inductance(1.00e-12, 7.35e9) == pytest.approx(0.469e-9, abs=0.0005e-9)
+
+
+def test_absorbing_inductance_scales_inversely():
+    # a factor of 2 in C_out halves the inductance, and never doubles it
+    assert tuning.absorbing_inductance(2e-12, 7.35e9) == pytest.approx(0.2344e-9, rel=2e-3)
+
+
+def test_open_gate_limit_is_series_capacitance():
+    c_out = tuning.output_capacitance(200e-15, 50e-15, 80e-15, 0.1, 0.0, F3)
+    assert c_out == pytest.approx(80e-15 + 200e-15 * 50e-15 / 250e-15, rel=1e-9)
+
+
+def test_grounded_gate_limit_is_cds_plus_cgd():
+    c_out = tuning.output_capacitance(200e-15, 50e-15, 80e-15, 0.1, 1e6, F3)
+    assert c_out == pytest.approx(130e-15, rel=1e-6)
+
+
+def test_eq2_mid_value():
+    # typed in by hand from Eq. 2 for these values
+    omega = 2 * math.pi * F3
+    cgs, cgd, cds, gm, y_in = 200e-15, 50e-15, 80e-15, 0.02, 0.01
+    numerator = omega**2 * cgd * cgs * (cgd + cgs) + cgd * y_in * (y_in + gm)
+    expected = cds + numerator / (omega**2 * (cgd + cgs) ** 2 + y_in**2)
+    assert tuning.output_capacitance(cgs, cgd, cds, gm, y_in, F3) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(167.15e-15, abs=0.1e-15)
+
+
+def test_gm_raises_c_out_and_its_sign_matters():
+    low = tuning.output_capacitance(200e-15, 50e-15, 80e-15, 0.001, 0.01, F3)
+    high = tuning.output_capacitance(200e-15, 50e-15, 80e-15, 0.1, 0.01, F3)
+    assert high > low * 1.5
+
+
+BAD_VALUES = [0.0, -1e-15, float("nan"), float("inf"), "garbled", None]
+
+# a zero input admittance is the open-gate limit, so it is left out of the bad values for Y_in
+GARBLED = [(position, bad) for position in range(6) for bad in BAD_VALUES if not (position == 4 and bad == 0.0)]
+
+
+@pytest.mark.parametrize("position, bad", GARBLED)
+def test_garbled_input_raises(position, bad):
+    values = [200e-15, 50e-15, 80e-15, 0.1, 0.01, F3]
+    values[position] = bad
+    with pytest.raises(ValueError):
+        tuning.output_capacitance(*values)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-12, float("nan"), float("inf")])
+def test_absorbing_inductance_rejects_bad_capacitance(bad):
+    with pytest.raises(ValueError):
+        tuning.absorbing_inductance(bad, 7.35e9)
+
+
+def test_coil_quality_factor():
+    inductance = 9e-9
+    resistance = tuning.coil_resistance(inductance)
+    assert 2 * math.pi * tuning.F0 * inductance / resistance == pytest.approx(12.0)
+
+
+def test_synthesized_network_meets_its_conditions():
+    c_out = 0.5e-12
+    network = tuning.synthesize(c_out, 80.0, 9e-9, 2.5e-9)
+    drain = 1 / network.drain_admittance(tuning.F0, c_out)
+    assert drain.real == pytest.approx(80.0, rel=1e-5)
+    assert abs(drain.imag) < 1e-3
+    assert abs(1 / network.drain_admittance(3 * tuning.F0, c_out)) > 300
+    assert abs(1 / network.drain_admittance(2 * tuning.F0, c_out)) < 5
+    # the trap resonates at 2f0
+    assert 1 / (2 * math.pi * math.sqrt(network.l_trap * network.c_trap)) == pytest.approx(2 * tuning.F0, rel=1e-9)
+
+
+def test_choke_below_absorbing_inductance_raises():
+    with pytest.raises(ValueError):
+        tuning.synthesize(1e-12, 80.0, 0.3e-9, 2.5e-9)
+
+
+def test_harmonic_balance_against_memoryless_divider():
+    # a flat 10 ohm source impedance makes the drain a divider of VPA at every instant
+    class Flat:
+        l_choke = 1e-18
+
+        def drain_admittance(self, frequency, c_out):
+            return 0.1
+
+        def transfer(self, frequency):
+            return 1.0
+
+    stage = tuning.Stage(1.0, 1.0, 1e9, edge=80e-12)
+    original = tuning.FEED_R
+    tuning.FEED_R = 10.0
+    try:
+        result = tuning.harmonic_balance(Flat(), stage, 1e-15, 1.5)
+    finally:
+        tuning.FEED_R = original
+    conductance = stage.conductance(True)
+    supply = 1.5 * (1.5 - (1.5 / (1 + 10 * conductance)).mean()) / 10
+    assert result.supply_mw == pytest.approx(supply * 1e3, rel=0.01)
+
+
+def test_operating_point_file(tmp_path):
+    good = tmp_path / "op.log"
+    names = ["cgs_b", "cgd_b", "cds_b", "gm_b", "cgs_a", "cgd_a", "cds_a", "gm_a", "cgate_b", "cgate_a", "cwire_d",
+             "ron_b", "ron_a", "rbal"]
+    good.write_text("\n".join(f"{name} = 1e-13" for name in names) + "\n")
+    assert tuning.read_operating_point(good)["cgs_b"] == 1e-13
+    with pytest.raises(ValueError):
+        tuning.read_operating_point(tmp_path / "missing.log")
+    short = tmp_path / "short.log"
+    short.write_text("cgs_b = 1e-13\n")
+    with pytest.raises(ValueError):
+        tuning.read_operating_point(short)
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text(good.read_text().replace("cgd_b = 1e-13", "cgd_b = 1e-1x3"))
+    with pytest.raises(ValueError):
+        tuning.read_operating_point(garbled)
