@@ -1,4 +1,4 @@
-* Amplifier harness for the carrier benches
+* Amplifier harness and measurements for the carrier benches
 
 .include "../spice/jabifa_top.spice"
 
@@ -26,16 +26,58 @@ rsource carrier_end rfin 50
 xdut vpa vdd 0 rfin range_pin rfout jabifa_top
 rload rfout 0 50
 
-* drain-source voltages of the four stack devices
+* Constant sources hand the timing parameters to the control block, which
+* cannot read .param values.
+vperiod period_node 0 {period}
+vstop_time stop_node 0 {stop_time}
+vend_time end_node 0 {end_time}
+vsupply_level supply_level 0 {vdd}
+
 .save v(rfout) v(supply) i(vvpa) i(vvdd) v(rfin) i(vrf)
 .save v(xdut.d) v(xdut.xswitch.sb) v(xdut.xswitch.sa) v(xdut.xswitch.da)
-.save v(xdut.xswitch.gcb) v(xdut.ga) v(xdut.gb)
+.save v(xdut.xswitch.gcb) v(xdut.xswitch.gca) v(xdut.ga) v(xdut.gb)
+.save v(period_node) v(stop_node) v(end_node) v(supply_level)
 
 .tran {period/64} {end_time} 0 2p
 
-.meas tran vds_switch_b max v(xdut.xswitch.sb) from=0 to={end_time}
-.meas tran vds_switch_a max v(xdut.xswitch.sa) from=0 to={end_time}
-.meas tran vds_cascode_b max par('v(xdut.d) - v(xdut.xswitch.sb)') from=0 to={end_time}
-.meas tran vds_cascode_a max par('v(xdut.xswitch.da) - v(xdut.xswitch.sa)') from=0 to={end_time}
-.meas tran vds_switch_v param='max(vds_switch_b, vds_switch_a)'
-.meas tran vds_cascode_v param='max(vds_cascode_b, vds_cascode_a)'
+.control
+run
+let period = v(period_node)[0]
+let stop_time = v(stop_node)[0]
+let end_time = v(end_node)[0]
+let supply_level = v(supply_level)[0]
+
+* peak drain-source voltage of each stack device over the whole run
+let cascode_b = v(xdut.d) - v(xdut.xswitch.sb)
+let cascode_a = v(xdut.xswitch.da) - v(xdut.xswitch.sa)
+meas tran switch_b max v(xdut.xswitch.sb)
+meas tran switch_a max v(xdut.xswitch.sa)
+meas tran peak_cascode_b max cascode_b
+meas tran peak_cascode_a max cascode_a
+let vds_switch_v = switch_b + (switch_a - switch_b) * (switch_a gt switch_b)
+let vds_cascode_v = peak_cascode_b + (peak_cascode_a - peak_cascode_b) * (peak_cascode_a gt peak_cascode_b)
+
+* lowest cascode gate-source voltage while its switch gate is high in the last 20 cycles
+let settled = stop_time - 20 * period
+let conducting_b = v(xdut.xswitch.gcb) - v(xdut.xswitch.sb) + 10 * (v(xdut.gb) lt 0.9 * supply_level)
+let conducting_a = v(xdut.xswitch.gca) - v(xdut.xswitch.sa) + 10 * (v(xdut.ga) lt 0.9 * supply_level)
+meas tran vgs_b min conducting_b from=$&settled to=$&stop_time
+meas tran vgs_a min conducting_a from=$&settled to=$&stop_time
+let vgs_cascode_min_v = vgs_b + (vgs_a - vgs_b) * (vgs_a lt vgs_b)
+
+* write the uniform grid for the Fourier measurement
+linearize v(rfout) v(supply) i(vvpa) i(vvdd) v(rfin) i(vrf)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(rfout) v(supply) i(vvpa) i(vvdd) v(rfin) i(vrf)
+setplot tran1
+
+* gates low from one period after the carrier stops to the end of the run
+let released = stop_time + period
+meas tran ga_tail max v(xdut.ga) from=$&released to=$&end_time
+meas tran gb_tail max v(xdut.gb) from=$&released to=$&end_time
+let gate_tail_v = ga_tail + (gb_tail - ga_tail) * (gb_tail gt ga_tail)
+
+print vds_switch_v vds_cascode_v vgs_cascode_min_v gate_tail_v
+rusage all
+.endc

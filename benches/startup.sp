@@ -1,58 +1,79 @@
 * JABIFA start-up from supply ramps of 10 us and 10 ns, no carrier
-.param vdd=1.5 ramp=10u
-
+.param vdd=1.5 slow=10u fast=10n
 .include "../spice/jabifa_top.spice"
 
-* both supplies ramp from zero through bond wire and pad
-vvpa supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-lvpa supply vpa_wire 1n
-rvpa vpa_wire vpa 0.1
-vvdd supply_dd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-lvdd supply_dd vdd_wire 1n
-rvdd vdd_wire vdd 0.1
+* two amplifiers, one for each supply ramp, each through its own bond wires
+vslow slow_supply 0 dc {vdd} pwl(0 0 {slow} {vdd})
+lvpa_slow slow_supply vpa_slow_wire 1n
+rvpa_slow vpa_slow_wire vpa_slow 0.1
+vvdd_slow slow_supply_dd 0 dc {vdd} pwl(0 0 {slow} {vdd})
+lvdd_slow slow_supply_dd vdd_slow_wire 1n
+rvdd_slow vdd_slow_wire vdd_slow 0.1
+vfast fast_supply 0 dc {vdd} pwl(0 0 {fast} {vdd})
+lvpa_fast fast_supply vpa_fast_wire 1n
+rvpa_fast vpa_fast_wire vpa_fast 0.1
+vvdd_fast fast_supply_dd 0 dc {vdd} pwl(0 0 {fast} {vdd})
+lvdd_fast fast_supply_dd vdd_fast_wire 1n
+rvdd_fast vdd_fast_wire vdd_fast 0.1
 
-* range high from the rail, carrier input at rest
-erange range_pin 0 supply_dd 0 1
-rsource rfin 0 50
+* range high from each rail, carrier input at rest behind 50 ohm
+rrange_slow slow_supply_dd range_slow 1k
+rrange_fast fast_supply_dd range_fast 1k
+rsource_slow rfin_slow 0 50
+rsource_fast rfin_fast 0 50
 
-xdut vpa vdd 0 rfin range_pin rfout jabifa_top
-rload rfout 0 50
+xslow vpa_slow vdd_slow 0 rfin_slow range_slow rfout_slow jabifa_top
+rload_slow rfout_slow 0 50
+xfast vpa_fast vdd_fast 0 rfin_fast range_fast rfout_fast jabifa_top
+rload_fast rfout_fast 0 50
 
-.nodeset v(xdut.xbias.ng)=0.47
-.save v(supply) i(vvpa) i(vvdd) v(xdut.d) v(xdut.xswitch.sb) v(xdut.xswitch.sa) v(xdut.xswitch.da) v(xdut.ga) v(xdut.gb)
-.save @m.xdut.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+.nodeset v(xslow.xbias.ng)=0.47 v(xfast.xbias.ng)=0.47
+.save i(vslow) i(vvdd_slow) i(vfast) i(vvdd_fast)
+.save v(xslow.d) v(xslow.xswitch.sb) v(xslow.xswitch.sa) v(xslow.xswitch.da) v(xslow.ga) v(xslow.gb)
+.save v(xfast.d) v(xfast.xswitch.sb) v(xfast.xswitch.sa) v(xfast.xswitch.da) v(xfast.ga) v(xfast.gb)
+.save @m.xslow.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfast.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 * bias current at the operating point reached with the nodeset
 op
-let bias_op = abs(@m.xdut.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id])
+let bias_op = abs(@m.xslow.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id])
+print bias_op
 
-* slow ramp, then 2 us to settle
-alterparam ramp = 10u
-reset
-tran 10n 12u 0 1n uic
-meas tran bias_slow avg @m.xdut.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id] from=11.9u to=12u
-meas tran idle_vpa avg i(vvpa) from=11.9u to=12u
-meas tran idle_vdd avg i(vvdd) from=11.9u to=12u
-let vds_switch_slow = max(vecmax(v(xdut.xswitch.sb)), vecmax(v(xdut.xswitch.sa)))
-let vds_cascode_slow = max(vecmax(v(xdut.d) - v(xdut.xswitch.sb)), vecmax(v(xdut.xswitch.da) - v(xdut.xswitch.sa)))
-let gate_slow = max(vecmax(v(xdut.ga)), vecmax(v(xdut.gb)))
-
-* fast ramp, then 2 us to settle
-alterparam ramp = 10n
-reset
-tran 0.5n 2.01u 0 0.5n uic
-meas tran bias_fast avg @m.xdut.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id] from=1.91u to=2.01u
-let vds_switch_fast = max(vecmax(v(xdut.xswitch.sb)), vecmax(v(xdut.xswitch.sa)))
-let vds_cascode_fast = max(vecmax(v(xdut.d) - v(xdut.xswitch.sb)), vecmax(v(xdut.xswitch.da) - v(xdut.xswitch.sa)))
-let gate_fast = max(vecmax(v(xdut.ga)), vecmax(v(xdut.gb)))
-
-* worst of both ramps
-let bias_error_pct = 100 * max(abs(abs(bias_slow) / bias_op - 1), abs(abs(bias_fast) / bias_op - 1))
+* both ramps from zero, 2 us of settling after the slow one, 1 ns steps at most
+tran 1n 12u 0 1n uic
+meas tran bias_slow avg @m.xslow.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id] from=11.9u to=12u
+meas tran bias_fast avg @m.xfast.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id] from=11.9u to=12u
+meas tran idle_vpa avg i(vslow) from=11.9u to=12u
+meas tran idle_vdd avg i(vvdd_slow) from=11.9u to=12u
+let error_slow = abs(abs(bias_slow) / op1.bias_op - 1)
+let error_fast = abs(abs(bias_fast) / op1.bias_op - 1)
+let bias_error_pct = 100 * (error_slow + (error_fast - error_slow) * (error_fast gt error_slow))
 let idle_supply_ua = -1e6 * (idle_vpa + idle_vdd)
-let vds_switch_v = max(vds_switch_slow, vds_switch_fast)
-let vds_cascode_v = max(vds_cascode_slow, vds_cascode_fast)
-let gate_power_up_v = max(gate_slow, gate_fast)
+
+* peak stack voltages and gate levels during both ramps
+let cascode_slow = v(xslow.d) - v(xslow.xswitch.sb)
+let cascode_fast = v(xfast.d) - v(xfast.xswitch.sb)
+let cascode_a_slow = v(xslow.xswitch.da) - v(xslow.xswitch.sa)
+let cascode_a_fast = v(xfast.xswitch.da) - v(xfast.xswitch.sa)
+let switch_peaks = vector(4)
+let switch_peaks[0] = vecmax(v(xslow.xswitch.sb))
+let switch_peaks[1] = vecmax(v(xslow.xswitch.sa))
+let switch_peaks[2] = vecmax(v(xfast.xswitch.sb))
+let switch_peaks[3] = vecmax(v(xfast.xswitch.sa))
+let cascode_peaks = vector(4)
+let cascode_peaks[0] = vecmax(cascode_slow)
+let cascode_peaks[1] = vecmax(cascode_a_slow)
+let cascode_peaks[2] = vecmax(cascode_fast)
+let cascode_peaks[3] = vecmax(cascode_a_fast)
+let gate_peaks = vector(4)
+let gate_peaks[0] = vecmax(v(xslow.ga))
+let gate_peaks[1] = vecmax(v(xslow.gb))
+let gate_peaks[2] = vecmax(v(xfast.ga))
+let gate_peaks[3] = vecmax(v(xfast.gb))
+let vds_switch_v = vecmax(switch_peaks)
+let vds_cascode_v = vecmax(cascode_peaks)
+let gate_power_up_v = vecmax(gate_peaks)
 print bias_error_pct idle_supply_ua vds_switch_v vds_cascode_v gate_power_up_v
 rusage all
 .endc
+.end

@@ -21,15 +21,15 @@ op
 
 * physical capacitances: BSIM4 gives intrinsic transcapacitances with the sign of dQ/dV of another node
 let cgs_b = @m.xoff.xcb.msky130_fd_pr__nfet_01v8[cgso] - @m.xoff.xcb.msky130_fd_pr__nfet_01v8[cgs]
-let cgd_b = @m.xoff.xcb.msky130_fd_pr__nfet_01v8[cgdo] - @m.xoff.xcb.msky130_fd_pr__nfet_01v8[cgd] + @c.xoff.xkb.c1[capacitance]
+let cgd_b = @m.xoff.xcb.msky130_fd_pr__nfet_01v8[cgdo] - @m.xoff.xcb.msky130_fd_pr__nfet_01v8[cgd]
 let cds_b = @m.xoff.xcb.msky130_fd_pr__nfet_01v8[capbd] - @m.xoff.xcb.msky130_fd_pr__nfet_01v8[cbd] + @m.xoff.xpb.msky130_fd_pr__pfet_01v8[cgg]
 let gm_b = @m.xoff.xcb.msky130_fd_pr__nfet_01v8[gm]
-let cgate_b = @c.xoff.xmb1.c1[capacitance] + @c.xoff.xmb2.c1[capacitance] + @c.xoff.xmb3.c1[capacitance] + @c.xoff.xmb4.c1[capacitance]
+let cgate_b = @c.xoff.xmb.c1[capacitance] + @c.xoff.cwgb[capacitance] + @c.xoff.cnwb[capacitance]
 let cgs_a = @m.xoff.xca.msky130_fd_pr__nfet_01v8[cgso] - @m.xoff.xca.msky130_fd_pr__nfet_01v8[cgs]
-let cgd_a = @m.xoff.xca.msky130_fd_pr__nfet_01v8[cgdo] - @m.xoff.xca.msky130_fd_pr__nfet_01v8[cgd] + @c.xoff.xka.c1[capacitance]
+let cgd_a = @m.xoff.xca.msky130_fd_pr__nfet_01v8[cgdo] - @m.xoff.xca.msky130_fd_pr__nfet_01v8[cgd]
 let cds_a = @m.xoff.xca.msky130_fd_pr__nfet_01v8[capbd] - @m.xoff.xca.msky130_fd_pr__nfet_01v8[cbd] + @m.xoff.xpa.msky130_fd_pr__pfet_01v8[cgg]
 let gm_a = @m.xoff.xca.msky130_fd_pr__nfet_01v8[gm]
-let cgate_a = @c.xoff.xma1.c1[capacitance] + @c.xoff.xma2.c1[capacitance] + @c.xoff.xma3.c1[capacitance] + @c.xoff.xma4.c1[capacitance]
+let cgate_a = @c.xoff.xma.c1[capacitance] + @c.xoff.cwga[capacitance] + @c.xoff.cnwa[capacitance]
 let cwire_d = @c.xoff.cwd[capacitance]
 
 * on-resistances

@@ -336,7 +336,7 @@ def design(point, target_dbm, low_target_dbm, vpa=1.5):
         for l_tank in np.arange(1.5e-9, 4.01e-9, 0.5e-9):
             try:
                 power = lambda r: evaluate(synthesize(c_out, r, l_choke, l_tank), stage, c_out, vpa).pout_dbm - target_dbm
-                r_drain = optimize.brentq(power, 40, 400, xtol=0.1)
+                r_drain = optimize.brentq(power, 40, 250, xtol=0.1)
                 network = synthesize(c_out, r_drain, l_choke, l_tank)
             except ValueError:
                 continue

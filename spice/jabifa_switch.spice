@@ -1,57 +1,45 @@
 * JABIFA output switch
 .subckt jabifa_switch D GA GB VCAS VSS
 
-* Junction areas of every transistor: nf fingers of width wf = w/nf, 0.29 um
-* diffusion strips, drain on the nf/2 inner strips, source on the nf/2+1 others
-* (ad = nf/2*wf*0.29, as = (nf/2+1)*wf*0.29, pd = nf*(wf+0.29), ps = (nf+2)*(wf+0.29)).
+* Junction areas: nf fingers of width wf = w/nf on 0.29 um diffusion strips,
+* drain on nf/2 strips and source on nf/2+1, so ad = nf/2*wf*0.29,
+* as = (nf/2+1)*wf*0.29, pd = nf/2*2*(wf+0.29), ps = (nf/2+1)*2*(wf+0.29).
 
-* Segment B stack
-XSB sb GB VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 $ GB load held near 350 fF, 5.0 ohm at ss_hot
-XCB D gcb sb VSS sky130_fd_pr__nfet_01v8 w=900 l=0.15 nf=180 ad=130.5 as=131.9 pd=952.2 ps=962.8 $ 3x switch, stack under 8 ohm at ss_hot with the gate near 1.2 V
+* segment B stack
+XSB sb GB VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 $ gate load near 0.4 pF for the driver, 2.6 ohm of the stack at ss_hot
+XCB D gcb sb VSS sky130_fd_pr__nfet_01v8 w=900 l=0.15 nf=180 ad=130.5 as=131.9 pd=952.2 ps=962.8 $ 3x the switch, so the stack stays under 8 ohm with its gate at VCAS - 0.1 V
 
-* Segment B cascode gate
-* The PMOS clamps the gate to VCAS while D is low, so the gate swings upward
-* only and the cascode keeps its full drive in the conducting half. Its n-well
-* sits on the gate node to keep the well diode off when the gate rises above
-* VCAS. Note that its oxide sees D - VCAS, about 2.0 V at a 3.6 V drain peak.
-XPB gcb D VCAS gcb sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3 $ gate back to about 0.1 V under VCAS in the conducting half
-XRB VCAS gcb VSS sky130_fd_pr__res_high_po w=5 l=6.4 $ about 500 ohm, gate time constant under 4 ns
+* segment B cascode gate
+* The gate is coupled to D by the cascode's own overlap capacitance alone. A
+* coupling MIM would add its series value to C_out and detune the 3f0 open.
+* The PMOS, gated by D, clamps the gate to VCAS while the stack conducts, so
+* the gate only rises above VCAS in the off half. Note that its oxide sees
+* D - VCAS, about 1.8 V at the drain peak at 1.65 V.
+XPB gcb D VCAS gcb sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=86.32 ps=97.11 $ clamps 0.8 pF in under 0.1 ns
+XMB gcb VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.97 pF sets k near 0.17, so each device takes about half the drain peak
+XRB VCAS gcb VSS sky130_fd_pr__res_high_po w=5 l=6.4 $ about 500 ohm, gate time constant under 1 ns
 
-* Segment B gate divider, 1 coupling and 4 grounded cells of the same 20 um MIM
-* The ratio of equal cells sets k near 0.3, so the cap corners move it little.
-XKB D gcb sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ coupling cell
-XMB1 gcb VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ grounded cell
-XMB2 gcb VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ grounded cell
-XMB3 gcb VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ grounded cell
-XMB4 gcb VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ grounded cell
+* segment A ballast
+* R_bal = 345.8/(w+0.156) + 325*(l+0.247)/w ohm at tt (w and l in um),
+* so 163 ohm at w = 10 gives l = 3.72.
+XBAL D da VSS sky130_fd_pr__res_high_po w=10 l=3.72 $ 163 ohm from make tune, centres the low range
 
-* Segment A ballast
-* R_bal = 345.8/(w+0.156) + 325*(l+0.247)/w ohm at tt (w, l in um), so
-* l = (R_bal - 345.8/(w+0.156))*w/325 - 0.247; 170 ohm at w = 10 gives l = 3.94.
-XBAL D da VSS sky130_fd_pr__res_high_po w=10 l=3.94 $ 170 ohm starting value
+* segment A stack
+XSA sa GA VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ R_on,A near 15 % of the ballast, small so the ballast charges little of A in the off half
+XCA da gca sa VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 3x the switch, as in B
 
-* Segment A stack
-XSA sa GA VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ a third of B
-XCA da gca sa VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 $ a third of B
+* segment A cascode gate
+XPA gca da VCAS gca sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ B clamp scaled by the cascode width
+XMA gca VSS sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 $ 134 fF, B scaled by the cascode width for the same k
+XRA VCAS gca VSS sky130_fd_pr__res_high_po w=1.41 l=5.3 $ about 1.5 kohm, under 1 ns with the smaller gate
 
-* Segment A cascode gate
-XPA gca da VCAS gca sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ a third of B
-XRA VCAS gca VSS sky130_fd_pr__res_high_po w=1.41 l=5.3 $ about 1.5 kohm, 3x B for the same time constant
-
-* Segment A gate divider, cells of a third of the B cell area
-XKA da gca sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ coupling cell
-XMA1 gca VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ grounded cell
-XMA2 gca VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ grounded cell
-XMA3 gca VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ grounded cell
-XMA4 gca VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ grounded cell
-
-* Wire and well loads
-CWD D VSS 40f $ wire load, drain bus
-CWSB sb VSS 15f $ wire load, B stack middle
-CWSA sa VSS 5f $ wire load, A stack middle
-CWGB gcb VSS 10f $ wire load, B cascode gate
-CWGA gca VSS 10f $ wire load, A cascode gate
-CNWB gcb VSS 30f $ n-well of XPB to substrate, estimated
-CNWA gca VSS 10f $ n-well of XPA to substrate, estimated
+* wire and well loads
+CWD D VSS 40f $ drain bus
+CWSB sb VSS 15f $ B stack middle
+CWSA sa VSS 5f $ A stack middle
+CWGB gcb VSS 10f $ B cascode gate
+CWGA gca VSS 5f $ A cascode gate
+CNWB gcb VSS 15f $ n-well of XPB
+CNWA gca VSS 5f $ n-well of XPA
 
 .ends jabifa_switch
