@@ -37,7 +37,7 @@ build/tune/switch_op.log: benches/switch_op.sp spice/jabifa_switch.spice
 	@! grep -q "Transient op finished" build/tune/switch_op.log || (echo "switch_op: the operating point did not converge"; exit 1)
 
 tune: build/tune/switch_op.log
-	$(PYTHON) -m jabifa.tuning build/tune/switch_op.log
+	$(PYTHON) -m jabifa.tuning build/tune/switch_op.log --netlist spice/jabifa_network.spice
 
 clean:
 	rm -rf build spec

@@ -6,8 +6,8 @@
 * as = (nf/2+1)*wf*0.29, pd = nf/2*2*(wf+0.29), ps = (nf/2+1)*2*(wf+0.29).
 
 * segment B stack
-XSB sb GB VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 $ gate load near 0.4 pF for the driver, 2.6 ohm of the stack at ss_hot
-XCB D gcb sb VSS sky130_fd_pr__nfet_01v8 w=900 l=0.15 nf=180 ad=130.5 as=131.9 pd=952.2 ps=962.8 $ 3x the switch, so the stack stays under 8 ohm with its gate at VCAS - 0.1 V
+XSB sb GB VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328 $ gate load near 0.4 pF for the driver
+XCB D gcb sb VSS sky130_fd_pr__nfet_01v8 w=450 l=0.15 nf=90 ad=65.25 as=66.7 pd=476.1 ps=486.68 $ 1.5x the switch. Its Cgs is charged with sb every off half, and at 900 um that cost 7 points of drain efficiency
 
 * segment B cascode gate
 * The gate is coupled to D by the cascode's own overlap capacitance alone. A
@@ -15,22 +15,22 @@ XCB D gcb sb VSS sky130_fd_pr__nfet_01v8 w=900 l=0.15 nf=180 ad=130.5 as=131.9 p
 * The PMOS, gated by D, clamps the gate to VCAS while the stack conducts, so
 * the gate only rises above VCAS in the off half. Note that its oxide sees
 * D - VCAS, about 1.8 V at the drain peak at 1.65 V.
-XPB gcb D VCAS gcb sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=86.32 ps=97.11 $ clamps 0.8 pF in under 0.1 ns
-XMB gcb VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.97 pF sets k near 0.17, so each device takes about half the drain peak
+XPB gcb D VCAS gcb sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ restores the gate within 0.1 ns of the drain falling
+XMB gcb VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF sets k near 0.15, both devices under 1.91 V at ff_cold 1.65 V
 XRB VCAS gcb VSS sky130_fd_pr__res_high_po w=5 l=6.4 $ about 500 ohm, gate time constant under 1 ns
 
 * segment A ballast
 * R_bal = 345.8/(w+0.156) + 325*(l+0.247)/w ohm at tt (w and l in um),
-* so 163 ohm at w = 10 gives l = 3.72.
-XBAL D da VSS sky130_fd_pr__res_high_po w=10 l=3.72 $ 163 ohm from make tune, centres the low range
+* so 200 ohm at w = 10 gives l = 4.85.
+XBAL D da VSS sky130_fd_pr__res_high_po w=10 l=4.85 $ 200 ohm from make tune, centres the low range
 
 * segment A stack
-XSA sa GA VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ R_on,A near 15 % of the ballast, small so the ballast charges little of A in the off half
-XCA da gca sa VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 3x the switch, as in B
+XSA sa GA VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ R_on,A near 15 % of the ballast, small so the ballast charges little of A in the off half
+XCA da gca sa VSS sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ 1.5x the switch, as in B
 
 * segment A cascode gate
-XPA gca da VCAS gca sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ B clamp scaled by the cascode width
-XMA gca VSS sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 $ 134 fF, B scaled by the cascode width for the same k
+XPA gca da VCAS gca sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ B clamp scaled by the cascode width
+XMA gca VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, k a little above B because the ballast delays the drain of A
 XRA VCAS gca VSS sky130_fd_pr__res_high_po w=1.41 l=5.3 $ about 1.5 kohm, under 1 ns with the smaller gate
 
 * wire and well loads

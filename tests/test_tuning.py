@@ -126,3 +126,41 @@ def test_operating_point_file(tmp_path):
     garbled.write_text(good.read_text().replace("cgd_b = 1e-13", "cgd_b = 1e-1x3"))
     with pytest.raises(ValueError):
         tuning.read_operating_point(garbled)
+
+
+def test_ballast_length_known_answer():
+    # 345.8 / 10.156 + 325 * (3.936 + 0.247) / 10 = 170 ohm
+    assert tuning.ballast_length(170.0) == pytest.approx(3.936, abs=0.002)
+
+
+def test_ballast_length_grows_with_resistance():
+    assert tuning.ballast_length(340.0) > 2 * tuning.ballast_length(170.0)
+
+
+CASE = "tests/cases/switch_op_tt.log"
+
+
+def test_operating_point_case_reads():
+    point = tuning.read_operating_point(CASE)
+    assert point["ron_b"] > 0 and point["cgd_b"] > 0
+
+
+def test_netlist_carries_the_network_values():
+    network = tuning.synthesize(0.31e-12, 119.0, 10e-9, 4e-9)
+    stage = tuning.Stage(5.5, 28.0, 200.0)
+    text = tuning.netlist(network, stage, 119.0, 0.31e-12)
+    values = {line.split()[0]: line.split() for line in text.splitlines() if line and line[0] in "LX"}
+    assert float(values["LTRAP"][3].rstrip("n")) == pytest.approx(network.l_trap * 1e9, rel=1e-3)
+    assert float(values["LTANK"][3].rstrip("n")) == pytest.approx(4.0, rel=1e-3)
+    side = float(values["XCTRAP"][4].split("=")[1])
+    assert 2e-15 * side**2 == pytest.approx(network.c_trap, rel=2e-3)
+    assert ".subckt jabifa_network VPA D RFOUT VSS" in text
+
+
+def test_design_from_case_meets_its_targets():
+    point = tuning.read_operating_point(CASE)
+    network, stage, r_drain, c_out = tuning.design(point, 9.0, -4.0)
+    nominal = tuning.evaluate(network, stage, c_out, 1.5)
+    assert nominal.pout_dbm == pytest.approx(9.0, abs=0.05)
+    assert network.loss_db(c_out) < 1.5
+    assert max(nominal.h2_dbc, nominal.h3_dbc) < -30
