@@ -33,4 +33,5 @@ let gain = mag(v(drive)/v(gate))
 let loop_gain = vecmax(gain)
 let loop_gain_dc = gain[0]
 print loop_gain loop_gain_dc
+rusage all
 .endc
