@@ -16,13 +16,13 @@ XCB D gcb sb VSS sky130_fd_pr__nfet_01v8 w=450 l=0.15 nf=90 ad=65.25 as=66.7 pd=
 * the gate only rises above VCAS in the off half. Note that its oxide sees
 * D - VCAS, about 1.8 V at the drain peak at 1.65 V.
 XPB gcb D VCAS gcb sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ restores the gate within 0.1 ns of the drain falling
-XMB gcb VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.58 pF sets k near 0.15, both devices under 1.91 V at ff_cold 1.65 V
+XMB gcb VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF sets k near 0.2, switch and cascode within 0.1 V of each other at ff_cold 1.65 V
 XRB VCAS gcb VSS sky130_fd_pr__res_high_po w=5 l=6.4 $ about 500 ohm, gate time constant under 1 ns
 
 * segment A ballast
 * R_bal = 345.8/(w+0.156) + 325*(l+0.247)/w ohm at tt (w and l in um),
-* so 200 ohm at w = 10 gives l = 4.85.
-XBAL D da VSS sky130_fd_pr__res_high_po w=10 l=4.85 $ 200 ohm from make tune, centres the low range
+* so 177 ohm at w = 10 gives l = 4.16.
+XBAL D da VSS sky130_fd_pr__res_high_po w=10 l=4.16 $ 177 ohm from make tune, centres the low range
 
 * segment A stack
 XSA sa GA VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ R_on,A near 15 % of the ballast, small so the ballast charges little of A in the off half
@@ -30,7 +30,7 @@ XCA da gca sa VSS sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=
 
 * segment A cascode gate
 XPA gca da VCAS gca sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ B clamp scaled by the cascode width
-XMA gca VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 98 fF, k a little above B because the ballast delays the drain of A
+XMA gca VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, k a little above B because the ballast delays the drain of A
 XRA VCAS gca VSS sky130_fd_pr__res_high_po w=1.41 l=5.3 $ about 1.5 kohm, under 1 ns with the smaller gate
 
 * wire and well loads
