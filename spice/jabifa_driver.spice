@@ -16,8 +16,8 @@ XCIN RFIN IN sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 290 fF, five times the input
 * trip point and X is high. X then reads high at the second stage, and both
 * gates rest low. Because X does not feed its own bias, IN does not move when
 * the carrier stops.
-XP1R R R VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ a quarter of XP1
-XN1R R R FOOT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of XN1, on the same footer
+XP1R R R VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9 $ half of XP1, large for matching
+XN1R R R FOOT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XN1, on the same footer
 XCR R VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps the carrier off R
 XRFB R IN VSS sky130_fd_pr__res_high_po w=1 l=6 $ 4.3 kohm, 1.5 ns with XCIN
 XSINK IN IDRV VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 units, 30 uA, 130 mV in XRFB
@@ -35,8 +35,8 @@ XP1 X IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=3.62 as=3.62 pd
 XN1 X IN FOOT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ current set by the footer
 
 * second stage
-XP2 Y X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4 $ drives both chains
-XN2 Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.3 as=1.3 pd=9.87 ps=9.87 $ balanced with XP2
+XP2 Y X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=1.81 as=1.81 pd=13.6 ps=13.6 $ drives both chains
+XN2 Y X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ balanced with XP2
 
 * The first two stages of each chain use lvt pull-ups, which lose about as much
 * current from tt to ss_cold as the lvt pull-downs, so the pulse width holds
