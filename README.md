@@ -20,15 +20,18 @@ The figures below are from the schematic (transistors with junction areas and es
 
 | Figure | High range | Low range | Limit |
 |---|---|---|---|
-| Output power | 8.52 dBm | -4.14 dBm | at least 6 dBm; -4 dBm +-3 dB |
-| Second harmonic | -55.2 dBc | -56.3 dBc | at most -25 dBc |
-| Third harmonic | -55.1 dBc | -48.7 dBc | at most -25 dBc |
-| Drain efficiency | 40.8 % | 9.8 % | at least 30 %; 15 % (stretch) |
-| PAE | 26.3 % | 3.7 % | 40 % (stretch) |
-| Total supply power | 26.7 mW | 7.1 mW | at most 28 mW |
-| Peak switch Vds, 1.65 V | 1.60 V | 1.54 V | at most 2.0 V |
-| Peak cascode Vds, 1.65 V | 1.98 V | 1.04 V | at most 2.0 V |
+| Output power | 8.41 dBm | -3.53 dBm | at least 6 dBm; -4 dBm +-3 dB |
+| Second harmonic | -53.1 dBc | -58.6 dBc | at most -25 dBc |
+| Third harmonic | -56.7 dBc | -49.5 dBc | at most -25 dBc |
+| Drain efficiency | 41.0 % | 10.1 % | at least 30 %; 15 % (stretch) |
+| PAE | 26.0 % | 4.8 % | 40 % (stretch) |
+| Total supply power | 26.4 mW | 7.5 mW | at most 28 mW |
+| Peak switch Vds, 1.65 V | 1.72 V | 1.54 V | at most 2.0 V |
+| Peak cascode Vds, 1.65 V | 1.65 V | 1.07 V | at most 2.0 V |
+| Gates after the carrier stops | 1.3 mV | 0.8 mV | at most 0.3 V |
 | Bias current after start-up | 0.0002 % from its operating point | | at most 5 % |
+| Gates during the supply ramps | 0.16 V | | at most 0.3 V |
+| Idle supply current | 296 uA | | |
 | Bias loop gain | 0.41 | | at most 0.9 |
 
 The rows that are not met yet, at tt or at the other corners, are listed with their figures in signoff/pending.

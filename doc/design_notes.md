@@ -8,7 +8,9 @@ Each note records a failure met while designing JABIFA, its cause and its fix. F
 
 **The root finder gave up on reachable targets.** scipy's brentq raised on a bracket that did not change sign, and the code reported that no network reached the power target. The R_D bracket is now 40 ohm to 250 ohm, which holds the solution over the whole tuning grid.
 
-**Network loss over budget.** With the switch's C_out at 0.31 pF the loss is 1.30 dB at f0 and 1.67 dB with the choke's DC drop, over the plan's 1.5 dB. The choke and the tank coil sit at the top of the grid (10 nH and 4 nH). This is listed in signoff/pending until the extracted drain capacitance is folded back in.
+**The low range sat 0.7 dB under the stage model at ss_hot.** The model drives the switch with ideal 40 ps edges. Its target middle is now -3.3 dBm, which gave a 177 ohm ballast and a transistor low range of -6.59 dBm to -1.17 dBm over the corners.
+
+**Network loss over budget.** With the switch's C_out at 0.30 pF the loss is 1.30 dB at f0 and 1.67 dB with the choke's DC drop, over the plan's 1.5 dB. The choke and the tank coil sit at the top of the grid (10 nH and 4 nH). This is listed in signoff/pending until the extracted drain capacitance is folded back in.
 
 ## Switch
 
@@ -18,15 +20,21 @@ Each note records a failure met while designing JABIFA, its cause and its fix. F
 
 **Segment A wasted power in its ballast.** A large stack in segment A charged its drain capacitance through the ballast on every cycle. Segment A was shrunk to 60 um and 90 um.
 
-**Segment A's cascode reaches 2.098 V at ff_cold 1.65 V.** Its gate network couples less than B's. This is listed and will be rebalanced with the corners.
+**The stack exceeds 2.0 V at ff_cold 1.65 V.** The drain peaks near 4 V there just as the switches turn on. Segment B's gate MIM was cut from 0.58 pF to 0.39 pF, which brought B's switch and cascode to about 0.1 V of each other, and segment A's from 98 fF to 50 fF. A's cascode still reaches 2.30 V in the turn-on transient, because its source falls before the ballast lets its drain follow. Slowing segment A moved the excess onto B, and a wider cascode A moved it onto switch A, so this is listed.
 
 ## Driver
 
-**The first driver did not switch at ss_cold 1.35 V.** Its second stage had a weak lvt pull-up of 4 um against a 12 um pull-down, so Y rose over 150 ps and the pulses died by the fourth stage. At tt and 1.35 V segment B's gate never passed 0.98 V, and the high range gave 1.28 dBm. The chain was rebuilt: the second stage is 16 um against 32 um, the chain splits after it into a path for each segment with the range gate first, and the later stages alternate low and high trip points so that each one widens the pulse again. ss_cold 1.35 V now gives 7.54 dBm.
+**The first driver did not switch at ss_cold 1.35 V.** Its second stage had a weak lvt pull-up of 4 um against a 12 um pull-down, so Y rose over 150 ps and the pulses died by the fourth stage. At tt and 1.35 V segment B's gate never passed 0.98 V, and the high range gave 1.28 dBm. The chain was split after the second stage into a path for each segment, with the range gate first where the load is small.
 
-**The pulse width through the chain depends on the corner.** The standard PMOS pull-ups lose twice as much current from tt to ss_cold as the lvt NMOS pull-downs, so each stage narrows or widens the pulse by a corner-dependent amount. Trials that balanced the chain at tt left the gates stuck high at ss_cold, where the stage then draws about 45 mA from VPA, and trials that compensated harder stopped segment A at ss_hot. The chosen sizes switch at all five corners in the high range but stop segment A at ss_hot 1.35 V in the low range. A trial that sinks a mirrored current at the input, so that the input inverter's output rests I R above its trip point, let a second stage identical to the first give a 50 % duty cycle at Y at every corner. That trial was not kept, because the chain after it still stuck high at ss_cold, but it is the lead for the corner work.
+**A skewed second stage cost pulse width that the chain could not restore over the corners.** The skew that made the rest point read high left Y high for only about 35 % of the period at every corner. Chains of standard pull-ups with alternating trip points widened it again at tt, but the standard PMOS loses twice as much current from tt to ss_cold as the lvt NMOS, so some trials left the gates stuck high at ss_cold, where the stage drew about 45 mA from VPA, and others stopped segment A at ss_hot. The rest state now comes from the input bias instead. IN is biased from a self-biased replica of the input inverter through XRFB, and XSINK draws a mirrored current through XRFB, so IN rests 130 mV below the trip point and X rests high. The second stage is balanced, and the first two stages of each chain use lvt pull-ups, which track the lvt pull-downs.
 
-**Gates turn on during power-up.** With the bias running but the supply below about 1.1 V, the footer outpulls the input PMOS, X falls and the chain turns both gates on (up to 1.37 V at ss_cold in the 10 ns ramp, about 0.6 V in the 10 us ramp). The drain-source peaks stay at or below 1.87 V, but startup_gates_low is listed.
+**Biasing the input from its own output pulsed the gates after the carrier stopped.** A trial that put the offset current on a feedback resistor from X left X ringing by 0.2 V for three periods after the stop, and the gates rose to 1.75 V. With the replica, X no longer feeds its own bias.
+
+**The gates turned on while the bias started.** After the 10 ns ramp the trip point fell as IDRV rose, IN lagged it by about 1.5 ns, and the gates reached 1.4 V. A power-up hold now pulls IN low until about 100 ns after the bias starts. At ff_hot in the 10 us ramp the gates still follow a supply of 0.30 V to 0.42 V up to 0.40 V, because the second stage's lvt pull-up leaks more than its pull-down conducts there, and this is listed.
+
+**The low range spread by 1.4 dB over mismatch at ss_hot.** With a quarter-size replica the trip offset between the replica and the input inverter moved segment A's duty cycle, and 12 of 40 samples fell under -7 dBm. A half-size replica brought the spread to 0.45 dB. The low range is steep in the offset, and a larger XSINK stopped segment A at ss_hot, so the offset cannot simply be raised.
+
+**The supply rings, and the chain leans on it.** With only the bond wire and pad, the driver's edge currents ring VDD between 1.33 V and 1.71 V at tt and up to 2.0 V at ff_cold 1.65 V. A damped on-chip decoupler removed the ringing, but then the duty cycle rose at tt and the pulses collapsed at ss_hot 1.35 V, so the decoupler was not kept and the item is listed. The chain needs more margin at ss_hot before the decoupler can go in.
 
 ## Benches
 
