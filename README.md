@@ -21,8 +21,8 @@ The figures below are from the schematic (transistors with junction areas and es
 | Figure | High range | Low range | Limit |
 |---|---|---|---|
 | Output power | 8.41 dBm | -3.53 dBm | at least 6 dBm; -4 dBm +-3 dB |
-| Second harmonic | -53.1 dBc | -58.6 dBc | at most -25 dBc |
-| Third harmonic | -56.7 dBc | -49.5 dBc | at most -25 dBc |
+| Second harmonic | -53.0 dBc | -58.4 dBc | at most -25 dBc |
+| Third harmonic | -56.5 dBc | -49.4 dBc | at most -25 dBc |
 | Drain efficiency | 41.0 % | 10.1 % | at least 30 %; 15 % (stretch) |
 | PAE | 26.0 % | 4.8 % | 40 % (stretch) |
 | Total supply power | 26.4 mW | 7.5 mW | at most 28 mW |
