@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI, and "corners" marks one that is already in CI but whose rows still stand in signoff/pending until the corner work closes them.
+The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI, and "corners" marks one that is already in CI but whose rows still stand in signoff/pending until the corner work closes them. The figures are from the schematic, in CI's ``signoff run`` of this revision.
 
 .. list-table::
    :header-rows: 1

@@ -16,18 +16,18 @@ The carrier is AC-coupled into a self-biased inverter and squared by a tapered c
 
 ## Results
 
-The figures below are from the schematic (transistors with junction areas and estimated wire loads), at tt, 27 C and 1.5 V, 0 dBm of carrier. They come from `make sim` (the acceptance bench in both ranges), `signoff sim signoff/jabifa.toml startup --corner tt` and `signoff sim signoff/jabifa.toml bias_loop --corner tt`, run on the driver, switch, bias and network of this revision. No layout is drawn yet, so there is no extracted figure.
+The figures below are from the schematic (transistors with junction areas and estimated wire loads), at tt, 27 C and 1.5 V, 0 dBm of carrier. They come from `make sim` (the acceptance bench in both ranges), `signoff sim signoff/jabifa.toml startup --corner tt` and `signoff sim signoff/jabifa.toml bias_loop --corner tt`, run on the driver, switch, bias and network of this revision. CI's `signoff run` simulates the same decks and gives the same figures. No layout is drawn yet, so there is no extracted figure.
 
 | Figure | High range | Low range | Limit |
 |---|---|---|---|
 | Output power | 8.41 dBm | -3.53 dBm | at least 6 dBm; -4 dBm +-3 dB |
-| Second harmonic | -53.0 dBc | -58.4 dBc | at most -25 dBc |
-| Third harmonic | -56.5 dBc | -49.4 dBc | at most -25 dBc |
+| Second harmonic | -52.9 dBc | -58.5 dBc | at most -25 dBc |
+| Third harmonic | -56.6 dBc | -49.4 dBc | at most -25 dBc |
 | Drain efficiency | 41.0 % | 10.1 % | at least 30 %; 15 % (stretch) |
 | PAE | 26.0 % | 4.8 % | 40 % (stretch) |
-| Total supply power | 26.4 mW | 7.5 mW | at most 28 mW |
+| Total supply power | 26.3 mW | 7.5 mW | at most 28 mW |
 | Peak switch Vds, 1.65 V | 1.72 V | 1.54 V | at most 2.0 V |
-| Peak cascode Vds, 1.65 V | 1.65 V | 1.07 V | at most 2.0 V |
+| Peak cascode Vds, 1.65 V | 1.64 V | 1.08 V | at most 2.0 V |
 | Gates after the carrier stops | 1.3 mV | 0.8 mV | at most 0.3 V |
 | Bias current after start-up | 0.0002 % from its operating point | | at most 5 % |
 | Gates during the supply ramps | 0.16 V | | at most 0.3 V |

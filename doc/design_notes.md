@@ -1,6 +1,6 @@
 # Design notes
 
-Each note records a failure met while designing JABIFA, its cause and its fix. Figures are from the schematic unless a note says otherwise.
+Each note records a failure met while designing JABIFA, its cause and its fix. Every figure is from the schematic. Figures of the current design come from CI's `signoff run` of this revision. Figures of trial circuits that were not kept come from one-off runs of the project's acceptance and startup decks on those circuits, and from a stage bench with ideal gate drive where a note says so. The network figures come from `make tune`.
 
 ## Tuning and network
 
@@ -16,11 +16,11 @@ Each note records a failure met while designing JABIFA, its cause and its fix. F
 
 **Coupling MIMs made C_out too large.** A first gate network coupled each cascode gate to D with a MIM capacitor. The switch's effective C_out rose to 1.29 pF, and the network that absorbs it lost too much. The gate now follows D through the cascode's own overlap capacitance against a MIM to VSS, and C_out fell to 0.31 pF.
 
-**A 900 um cascode cost seven points of efficiency.** Its Cgs was charged from the switch's source node in each off half and discharged in the next. A 450 um cascode with overlap coupling raised the stage-bench drain efficiency from 22 % to 37 %.
+**A 900 um cascode cost seven points of efficiency.** Its Cgs was charged from the switch's source node in each off half and discharged in the next. A 450 um cascode with overlap coupling raised the drain efficiency of a stage bench with ideal gate drive from 22 % to 37 %.
 
 **Segment A wasted power in its ballast.** A large stack in segment A charged its drain capacitance through the ballast on every cycle. Segment A was shrunk to 60 um and 90 um.
 
-**The stack exceeds 2.0 V at ff_cold 1.65 V.** The drain peaks near 4 V there just as the switches turn on. Segment B's gate MIM was cut from 0.58 pF to 0.39 pF, which brought B's switch and cascode to about 0.1 V of each other, and segment A's from 98 fF to 50 fF. A's cascode still reaches 2.30 V in the turn-on transient, because its source falls before the ballast lets its drain follow. Slowing segment A moved the excess onto B, and a wider cascode A moved it onto switch A, so this is listed.
+**The stack exceeds 2.0 V at ff_cold 1.65 V.** The drain peaks near 4 V there just as the switches turn on. Segment B's gate MIM was cut from 0.58 pF to 0.39 pF, which brought B's switch and cascode to 1.90 V and 2.05 V, and segment A's from 98 fF to 50 fF. A's cascode still reaches 2.30 V in the turn-on transient, because its source falls before the ballast lets its drain follow. Slowing segment A moved the excess onto B, and a wider cascode A moved it onto switch A, so this is listed.
 
 ## Driver
 
@@ -34,6 +34,8 @@ Each note records a failure met while designing JABIFA, its cause and its fix. F
 
 **The low range spread by 1.4 dB over mismatch at ss_hot.** With a quarter-size replica the trip offset between the replica and the input inverter moved segment A's duty cycle, and 12 of 40 samples fell under -7 dBm. A half-size replica brought the spread to 0.45 dB. The low range is steep in the offset, and a larger XSINK stopped segment A at ss_hot, so the offset cannot simply be raised.
 
+**Widening segment A's pulse for the low range cost the high range.** A stronger pull-down in XNZA held the low range at ss_hot over mismatch, but segment A then conducted longer through its ballast in the high range, and the drain efficiency at tt fell from 41 % to 36 % with 28.5 mW of supply, over the limit. XNZA was kept at 2.2 um, and the half-size replica holds the low range instead.
+
 **The supply rings, and the chain leans on it.** With only the bond wire and pad, the driver's edge currents ring VDD between 1.33 V and 1.71 V at tt and up to 2.0 V at ff_cold 1.65 V. A damped on-chip decoupler removed the ringing, but then the duty cycle rose at tt and the pulses collapsed at ss_hot 1.35 V, so the decoupler was not kept and the item is listed. The chain needs more margin at ss_hot before the decoupler can go in.
 
 ## Benches
@@ -43,3 +45,5 @@ Each note records a failure met while designing JABIFA, its cause and its fix. F
 **A greater-than sign truncated the deck.** In an ngspice control block `>` is output redirection. The comparisons use `gt` and `lt`.
 
 **The operating-point vector was missing after the transient.** A vector of the op plot is not visible from the tran plot, so the startup bench names it as `op1.bias_op`.
+
+**The CPU-time report stopped at the bias loop.** The report reads ngspice's analysis time from each run log, and the AC-only bias_loop deck printed none, so the report failed. The deck now ends with `rusage all` like the others.
