@@ -10,6 +10,9 @@ KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 # 0.7 dB below it at ss_hot, so the model's middle is set that much higher.
 LOW_RANGE_DBM := -3.3
 
+# The transistor high range comes out about 0.7 dB below the stage model at tt.
+HIGH_RANGE_DBM := 9.5
+
 # one thread for every numerical library, as for ngspice
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
@@ -41,7 +44,7 @@ build/tune/switch_op.log: benches/switch_op.sp spice/jabifa_switch.spice
 	@! grep -q "Transient op finished" build/tune/switch_op.log || (echo "switch_op: the operating point did not converge"; exit 1)
 
 tune: build/tune/switch_op.log
-	$(PYTHON) -m jabifa.tuning build/tune/switch_op.log --low $(LOW_RANGE_DBM) --netlist spice/jabifa_network.spice
+	$(PYTHON) -m jabifa.tuning build/tune/switch_op.log --target $(HIGH_RANGE_DBM) --low $(LOW_RANGE_DBM) --netlist spice/jabifa_network.spice
 
 clean:
 	rm -rf build spec

@@ -35,7 +35,8 @@ vsupply_level supply_level 0 {vdd}
 
 .save v(rfout) v(supply) i(vvpa) i(vvdd) v(rfin) i(vrf)
 .save v(xdut.d) v(xdut.xswitch.sb) v(xdut.xswitch.sa) v(xdut.xswitch.da)
-.save v(xdut.xswitch.gcb) v(xdut.xswitch.gca) v(xdut.ga) v(xdut.gb)
+.save v(xdut.xswitch.gcb) v(xdut.xswitch.gca) v(xdut.ga) v(xdut.gb) v(xdut.vcas)
+.save v(xdut.xswitch.clamp_gate)
 .save v(period_node) v(stop_node) v(end_node) v(supply_level)
 
 .tran {period/64} {end_time} 0 2p
@@ -56,6 +57,17 @@ meas tran peak_cascode_b max cascode_b
 meas tran peak_cascode_a max cascode_a
 let vds_switch_v = switch_b + (switch_a - switch_b) * (switch_a gt switch_b)
 let vds_cascode_v = peak_cascode_b + (peak_cascode_a - peak_cascode_b) * (peak_cascode_a gt peak_cascode_b)
+
+* drain peak, and the clamps' gate oxide against each of their channel ends
+meas tran drain_peak_v max v(xdut.d)
+let oxide_vcas = abs(v(xdut.xswitch.clamp_gate) - v(xdut.vcas))
+let oxide_b = abs(v(xdut.xswitch.clamp_gate) - v(xdut.xswitch.gcb))
+let oxide_a = abs(v(xdut.xswitch.clamp_gate) - v(xdut.xswitch.gca))
+let clamp_peaks = vector(3)
+let clamp_peaks[0] = vecmax(oxide_vcas)
+let clamp_peaks[1] = vecmax(oxide_b)
+let clamp_peaks[2] = vecmax(oxide_a)
+let clamp_oxide_v = vecmax(clamp_peaks)
 
 * lowest cascode gate-source voltage while its switch gate is high in the last 20 cycles
 let settled = stop_time - 20 * period
@@ -78,6 +90,6 @@ meas tran ga_tail max v(xdut.ga) from=$&released to=$&end_time
 meas tran gb_tail max v(xdut.gb) from=$&released to=$&end_time
 let gate_tail_v = ga_tail + (gb_tail - ga_tail) * (gb_tail gt ga_tail)
 
-print vds_switch_v vds_cascode_v vgs_cascode_min_v gate_tail_v
+print vds_switch_v vds_cascode_v vgs_cascode_min_v gate_tail_v clamp_oxide_v
 rusage all
 .endc

@@ -16,6 +16,11 @@ xon_b drain_b 0 gate_on vcas 0 jabifa_switch
 idrain_a 0 drain_a 5m
 xon_a drain_a gate_on 0 vcas 0 jabifa_switch
 
+* off stage swept over the class-F drain swing, 0.05 V to 2 VPA in 200 ps
+vswing drain_swing 0 pwl(0 0.05 1n 0.05 1.2n {2*vdd} 2n {2*vdd})
+vswing_level swing_level 0 {2*vdd - 0.05}
+xswing drain_swing 0 0 vcas 0 jabifa_switch
+
 .control
 op
 
@@ -37,4 +42,11 @@ let ron_b = v(drain_b) / 20m
 let ron_a = v(xon_a.da) / 5m
 let rbal = (v(drain_a) - v(xon_a.da)) / 5m
 print cgs_b cgd_b cds_b gm_b cgate_b cgs_a cgd_a cds_a gm_a cgate_a cwire_d ron_b ron_a rbal
+
+* large-signal capacitance over the swing, where the cascode conducts over the lower part and adds the stack's middle node
+let swing = v(swing_level)
+tran 1p 2n
+meas tran charge integ i(vswing) from=0.9n to=1.5n
+let c_swing = -charge / op1.swing
+print c_swing
 .endc

@@ -18,6 +18,8 @@ C_BLOCK = 4e-12
 C_DECOUPLE = 20e-12
 R_DECOUPLE = 10.0
 MIM_DENSITY = 2e-15
+PEAK_RATIO = 2.25
+PASSIVE_CORNERS = [(mim, spread) for mim in (0.88, 1.0, 1.12) for spread in (0.85, 1.0, 1.15)]
 HARMONICS = 40
 SAMPLES = 512
 
@@ -172,9 +174,10 @@ def _lossless_matches(target):
     return [match for match in found if match[1] > 0 and match[2] > 0]
 
 
-def synthesize(c_out, r_drain, l_choke, l_tank):
-    """Network that opens the drain at 3f0 with c_out absorbed and presents r_drain at f0."""
+def synthesize(c_out, r_drain, l_choke, l_tank, c_swing=None):
+    """Network that opens the drain at 3f0 with c_out absorbed and presents r_drain at f0 with c_swing cancelled."""
     c_out = _finite_positive("C_out", c_out)
+    c_swing = c_out if c_swing is None else _finite_positive("C_swing", c_swing)
     r_drain = _finite_positive("R_D", r_drain)
     l_absorb = absorbing_inductance(c_out, 3 * F0)
 
@@ -188,7 +191,7 @@ def synthesize(c_out, r_drain, l_choke, l_tank):
     shell = Network(l_choke, l_trap, c_trap, l_tank, c_tank, 1e-12, 1e-9)
 
     # load that the match must present, from the lossless shunt at the drain
-    shunt = 1 / shell.supply_branch(F0) + 1 / shell.trap_branch(F0) + 2j * math.pi * F0 * c_out
+    shunt = 1 / shell.supply_branch(F0) + 1 / shell.trap_branch(F0) + 2j * math.pi * F0 * c_swing
     target = 1 / (1 / r_drain - shunt) - shell._tank(F0)
 
     # refine each lossless L-section with the coil losses in place
@@ -197,7 +200,7 @@ def synthesize(c_out, r_drain, l_choke, l_tank):
         def residual(logs):
             values = np.exp(np.clip(logs, -40, -15))
             trial = dataclasses.replace(shell, c_match=values[0], l_match=values[1], shunt_first=shunt_first)
-            admittance = trial.drain_admittance(F0, c_out) * r_drain
+            admittance = trial.drain_admittance(F0, c_swing) * r_drain
             return [admittance.real - 1, admittance.imag]
 
         logs, _, flag, _ = optimize.fsolve(residual, np.log([c_start, l_start]), full_output=True)
@@ -205,7 +208,7 @@ def synthesize(c_out, r_drain, l_choke, l_tank):
             continue
         c_match, l_match = np.exp(logs)
         network = dataclasses.replace(shell, c_match=float(c_match), l_match=float(l_match), shunt_first=shunt_first)
-        if best is None or network.loss_db(c_out) < best.loss_db(c_out):
+        if best is None or network.loss_db(c_swing) < best.loss_db(c_swing):
             best = network
     if best is None:
         raise ValueError(f"no match gives {r_drain:g} ohm with a {l_choke * 1e9:.2f} nH choke and a {l_tank * 1e9:.2f} nH tank")
@@ -250,13 +253,15 @@ class Result:
     peak_drain_v: float
 
 
-def harmonic_balance(network, stage, c_out, vpa, high_range=True):
+def harmonic_balance(network, stage, c_out, vpa, high_range=True, c_swing=None):
     """Periodic steady state of a switched conductance driving the network, by harmonic balance.
 
     The switch is linear but time varying, so V = E - Z G V is solved in one step
-    over harmonics -HARMONICS to HARMONICS.
+    over harmonics -HARMONICS to HARMONICS. The fundamental sees c_swing, the
+    harmonics c_out.
     """
     vpa = _finite_positive("VPA", vpa)
+    c_swing = c_out if c_swing is None else c_swing
     orders = np.arange(-HARMONICS, HARMONICS + 1)
     spectrum = np.fft.fft(stage.conductance(high_range)) / SAMPLES
     toeplitz = spectrum[(orders[:, None] - orders[None, :]) % SAMPLES]
@@ -267,7 +272,7 @@ def harmonic_balance(network, stage, c_out, vpa, high_range=True):
             impedance[index] = FEED_R + coil_resistance(network.l_choke)
         else:
             frequency = abs(order) * F0
-            value = 1 / (network.drain_admittance(frequency, c_out))
+            value = 1 / network.drain_admittance(frequency, c_swing if abs(order) == 1 else c_out)
             impedance[index] = value if order > 0 else np.conj(value)
     source = np.where(orders == 0, vpa, 0).astype(complex)
     drain = np.linalg.solve(np.eye(len(orders)) + impedance[:, None] * toeplitz, source)
@@ -297,7 +302,7 @@ def read_operating_point(path):
         except ValueError:
             raise ValueError(f"{path}: {name} = {number} is no number") from None
     needed = ["cgs_b", "cgd_b", "cds_b", "gm_b", "cgs_a", "cgd_a", "cds_a", "gm_a", "cgate_b", "cgate_a", "cwire_d",
-              "ron_b", "ron_a", "rbal"]
+              "ron_b", "ron_a", "rbal", "c_swing"]
     if missing := [name for name in needed if name not in values]:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
     return values
@@ -321,30 +326,37 @@ def mim_side(capacitance):
     return math.sqrt(capacitance / MIM_DENSITY)
 
 
-def evaluate(network, stage, c_out, vpa, mim=1.0, spread=1.0, resistor=1.0, high_range=True):
+def evaluate(network, stage, c_out, vpa, mim=1.0, spread=1.0, resistor=1.0, high_range=True, c_swing=None):
     moved = dataclasses.replace(stage, r_ballast=stage.r_ballast * resistor)
-    return harmonic_balance(network.scaled(mim), moved, c_out * spread, vpa, high_range)
+    c_swing = c_out if c_swing is None else c_swing
+    return harmonic_balance(network.scaled(mim), moved, c_out * spread, vpa, high_range, c_swing * spread)
+
+
+def worst_corners(network, stage, c_out, c_swing, vpa=1.5):
+    """Worst harmonic in dBc and worst drain peak over VPA, both ranges, MIMs at +-12 % and C_out at +-15 %."""
+    results = [evaluate(network, stage, c_out, vpa, mim, spread, high_range=high, c_swing=c_swing)
+               for mim, spread in PASSIVE_CORNERS for high in (True, False)]
+    return max(max(result.h2_dbc, result.h3_dbc) for result in results), max(result.peak_drain_v for result in results) / vpa
 
 
 def design(point, target_dbm, low_target_dbm, vpa=1.5):
-    """Choose choke, tank, R_D and R_bal; return the network, the stage and the drain resistance."""
+    """Choose choke, tank, R_D and R_bal; return the network, the stage, the drain resistance and both capacitances."""
     c_out = stage_output_capacitance(point)
+    c_swing = point["c_swing"]
     stage = Stage(point["ron_b"], point["ron_a"], point["rbal"])
-    corners = [(mim, spread) for mim in (0.88, 1.0, 1.12) for spread in (0.85, 1.0, 1.15)]
     best = None
     for l_choke in np.arange(3e-9, 10.01e-9, 0.5e-9):
         for l_tank in np.arange(1.5e-9, 4.01e-9, 0.5e-9):
             try:
-                power = lambda r: evaluate(synthesize(c_out, r, l_choke, l_tank), stage, c_out, vpa).pout_dbm - target_dbm
+                def power(r_drain):
+                    trial = synthesize(c_out, r_drain, l_choke, l_tank, c_swing)
+                    return evaluate(trial, stage, c_out, vpa, c_swing=c_swing).pout_dbm - target_dbm
                 r_drain = optimize.brentq(power, 40, 250, xtol=0.1)
-                network = synthesize(c_out, r_drain, l_choke, l_tank)
+                network = synthesize(c_out, r_drain, l_choke, l_tank, c_swing)
             except ValueError:
                 continue
-            worst = max(max(result.h2_dbc, result.h3_dbc)
-                        for mim, spread in corners for high in (True, False)
-                        for result in [evaluate(network, stage, c_out, vpa, mim, spread, high_range=high)])
-            loss = network.loss_db(c_out)
-            score = loss + max(0, worst + 30)
+            harmonic, peak = worst_corners(network, stage, c_out, c_swing, vpa)
+            score = network.loss_db(c_swing) + max(0, harmonic + 30) + 10 * max(0, peak - PEAK_RATIO)
             if best is None or score < best[0]:
                 best = (score, network, r_drain)
     if best is None:
@@ -354,16 +366,17 @@ def design(point, target_dbm, low_target_dbm, vpa=1.5):
     # centre the low range on its corner spread
     def middle(r_ballast):
         trial = dataclasses.replace(stage, r_ballast=r_ballast)
-        ends = [evaluate(network, trial, c_out, 1.35, 1.12, 1.15, 1.173, False).pout_dbm,
-                evaluate(network, trial, c_out, 1.65, 0.88, 0.85, 0.83, False).pout_dbm]
+        ends = [evaluate(network, trial, c_out, 1.35, 1.12, 1.15, 1.173, False, c_swing).pout_dbm,
+                evaluate(network, trial, c_out, 1.65, 0.88, 0.85, 0.83, False, c_swing).pout_dbm]
         return sum(ends) / 2 - low_target_dbm
 
     stage.r_ballast = optimize.brentq(middle, 20, 2000, xtol=0.5)
-    return network, stage, r_drain, c_out
+    return network, stage, r_drain, c_out, c_swing
 
 
-def report(network, stage, r_drain, c_out, vpa=1.5):
+def report(network, stage, r_drain, c_out, c_swing, vpa=1.5):
     print(f"c_out_pf = {c_out * 1e12:.4f}")
+    print(f"c_swing_pf = {c_swing * 1e12:.4f}")
     print(f"l_absorb_nh = {absorbing_inductance(c_out, 3 * F0) * 1e9:.4f}")
     print(f"r_drain_ohm = {r_drain:.2f}")
     print(f"r_ballast_ohm = {stage.r_ballast:.1f}")
@@ -374,26 +387,29 @@ def report(network, stage, r_drain, c_out, vpa=1.5):
     for name in ("c_trap", "c_tank", "c_match", "c_block", "c_decouple"):
         value = getattr(network, name)
         print(f"{name}_pf = {value * 1e12:.4f}   MIM side {mim_side(value):.2f} um")
-    nominal = evaluate(network, stage, c_out, vpa)
-    drop = (vpa * 1e3 and nominal.supply_mw / vpa / 1e3) * coil_resistance(network.l_choke)
-    print(f"loss_f0_db = {network.loss_db(c_out):.3f}")
+    nominal = evaluate(network, stage, c_out, vpa, c_swing=c_swing)
+    drop = nominal.supply_mw / vpa / 1e3 * coil_resistance(network.l_choke)
+    harmonic, peak = worst_corners(network, stage, c_out, c_swing, vpa)
+    print(f"loss_f0_db = {network.loss_db(c_swing):.3f}")
     print(f"choke_drop_v = {drop:.4f}")
-    print(f"loss_with_dc_drop_db = {network.loss_db(c_out) - 10 * math.log10(1 - drop / vpa):.3f}")
-    print("passive corners: range vpa mim c_out res | pout_dbm h2_dbc h3_dbc drain_eff_pct supply_mw peak_drain_v")
+    print(f"loss_with_dc_drop_db = {network.loss_db(c_swing) - 10 * math.log10(1 - drop / vpa):.3f}")
+    print(f"worst_harmonic_dbc = {harmonic:.2f}")
+    print(f"worst_peak_over_vpa = {peak:.3f}   bound {PEAK_RATIO}")
+    print("passive corners: range vpa mim c_out res | pout_dbm h2_dbc h3_dbc drain_eff_pct supply_mw peak_drain_v peak/vpa")
     for high in (True, False):
         for vpa_corner, resistor in ((1.35, 1.173), (1.5, 1.0), (1.65, 0.83)):
-            for mim in (0.88, 1.0, 1.12):
-                for spread in (0.85, 1.0, 1.15):
-                    result = evaluate(network, stage, c_out, vpa_corner, mim, spread, resistor, high)
-                    print(f"  {'high' if high else 'low '} {vpa_corner:.2f} {mim:.2f} {spread:.2f} {resistor:.3f} | "
-                          f"{result.pout_dbm:6.2f} {result.h2_dbc:6.1f} {result.h3_dbc:6.1f} {result.drain_eff_pct:5.1f} "
-                          f"{result.supply_mw:6.2f} {result.peak_drain_v:5.2f}")
+            for mim, spread in PASSIVE_CORNERS:
+                result = evaluate(network, stage, c_out, vpa_corner, mim, spread, resistor, high, c_swing)
+                print(f"  {'high' if high else 'low '} {vpa_corner:.2f} {mim:.2f} {spread:.2f} {resistor:.3f} | "
+                      f"{result.pout_dbm:6.2f} {result.h2_dbc:6.1f} {result.h3_dbc:6.1f} {result.drain_eff_pct:5.1f} "
+                      f"{result.supply_mw:6.2f} {result.peak_drain_v:5.2f} {result.peak_drain_v / vpa_corner:5.2f}")
 
 
 NETLIST = """\
 * JABIFA output network
 * Generated by make tune ({command}) for
-* C_out = {c_out_pf:.3f} pF and R_D = {r_drain:.1f} ohm. Change the generator, not this file.
+* C_out = {c_out_pf:.3f} pF at 3f0, {c_swing_pf:.3f} pF over the swing at f0, and R_D = {r_drain:.1f} ohm.
+* Change the generator, not this file.
 .subckt jabifa_network VPA D RFOUT VSS
 
 * Each coil is an ideal L with the series resistance that gives Q = 12 at
@@ -409,7 +425,7 @@ RTRAP trap_r trap_c {r_trap:.4g} $ Q = 12
 XCTRAP trap_c VSS sky130_fd_pr__cap_mim_m3_1 w={s_trap:.2f} l={s_trap:.2f} $ {c_trap:.4g} pF, series resonance at 4.9 GHz
 
 * 3f0 tank
-LTANK D tank_r {l_tank:.4g}n $ least loss of the tuning grid with H2 and H3 under -30 dBc at the passive corners
+LTANK D tank_r {l_tank:.4g}n $ least loss of the grid with H2 and H3 under -30 dBc and the drain peak under {peak_ratio} VPA at the passive corners
 RTANK tank_r tank {r_tank:.4g} $ Q = 12
 XCTANK D tank sky130_fd_pr__cap_mim_m3_1 w={s_tank:.2f} l={s_tank:.2f} $ {c_tank:.4g} pF, parallel resonance at 7.35 GHz
 
@@ -430,9 +446,10 @@ CWOUT RFOUT VSS 20f $ route to the pad
 """
 
 
-def netlist(network, stage, r_drain, c_out, vpa=1.5, command="python3 -m jabifa.tuning --netlist"):
+def netlist(network, stage, r_drain, c_out, vpa=1.5, command="python3 -m jabifa.tuning --netlist", c_swing=None):
     """The network as a SPICE subcircuit, naming the command that computed it."""
-    nominal = evaluate(network, stage, c_out, vpa)
+    c_swing = c_out if c_swing is None else c_swing
+    nominal = evaluate(network, stage, c_out, vpa, c_swing=c_swing)
     current = nominal.supply_mw / vpa / 1e3
     side = {name: mim_side(getattr(network, name)) for name in ("c_trap", "c_tank", "c_match", "c_block", "c_decouple")}
     l_match, r_match = network.l_match * 1e9, coil_resistance(network.l_match)
@@ -446,7 +463,7 @@ def netlist(network, stage, r_drain, c_out, vpa=1.5, command="python3 -m jabifa.
                  f"RMATCH match_r match {r_match:.4g} $ Q = 12\n"
                  f"XCMATCH match VSS sky130_fd_pr__cap_mim_m3_1 w={s_match:.2f} l={s_match:.2f} $ {c_match:.4g} pF")
     return NETLIST.format(
-        command=command, c_out_pf=c_out * 1e12, r_drain=r_drain, l_absorb=absorbing_inductance(c_out, 3 * F0) * 1e9,
+        command=command, c_out_pf=c_out * 1e12, c_swing_pf=c_swing * 1e12, r_drain=r_drain, peak_ratio=PEAK_RATIO, l_absorb=absorbing_inductance(c_out, 3 * F0) * 1e9,
         l_choke=network.l_choke * 1e9, r_choke=coil_resistance(network.l_choke),
         drop_mv=1e3 * current * coil_resistance(network.l_choke),
         l_trap=network.l_trap * 1e9, r_trap=coil_resistance(network.l_trap), c_trap=network.c_trap * 1e12, s_trap=side["c_trap"],
@@ -471,16 +488,16 @@ def main(argv=None):
     try:
         point = read_operating_point(arguments.operating_point)
         print(f"reading {arguments.operating_point}")
-        network, stage, r_drain, c_out = design(point, arguments.target, arguments.low)
+        network, stage, r_drain, c_out, c_swing = design(point, arguments.target, arguments.low)
     except ValueError as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
-    report(network, stage, r_drain, c_out)
+    report(network, stage, r_drain, c_out, c_swing)
     print(f"ballast_length_um = {ballast_length(stage.r_ballast):.3f}   at w = 10 um")
     if arguments.netlist:
         with open(arguments.netlist, "w") as handle:
             command = f"python3 -m jabifa.tuning {arguments.operating_point} --target {arguments.target:g} --low {arguments.low:g} --netlist"
-            handle.write(netlist(network, stage, r_drain, c_out, command=command))
+            handle.write(netlist(network, stage, r_drain, c_out, command=command, c_swing=c_swing))
         print(f"wrote {arguments.netlist}")
     return 0
 

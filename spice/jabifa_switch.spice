@@ -12,12 +12,20 @@ XCB D gcb sb VSS sky130_fd_pr__nfet_01v8 w=450 l=0.15 nf=90 ad=65.25 as=66.7 pd=
 * segment B cascode gate
 * The gate is coupled to D by the cascode's own overlap capacitance alone. A
 * coupling MIM would add its series value to C_out and detune the 3f0 open.
-* The PMOS, gated by D, clamps the gate to VCAS while the stack conducts, so
-* the gate only rises above VCAS in the off half. Note that its oxide sees
-* D - VCAS, about 1.8 V at the drain peak at 1.65 V.
-XPB gcb D VCAS gcb sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ restores the gate within 0.1 ns of the drain falling
+* The PMOS clamps the gate to VCAS while the stack conducts, so the gate only
+* rises above VCAS in the off half.
+XPB gcb clamp_gate VCAS gcb sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ restores the gate within 0.1 ns of the drain falling
 XMB gcb VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, cut from 0.58 pF so the gate rises further and switch B takes more of the drain peak (1.90 V against 2.05 V on the cascode at ff_cold 1.65 V)
 XRB VCAS gcb VSS sky130_fd_pr__res_high_po w=5 l=6.4 $ about 500 ohm, gate time constant under 1 ns
+
+* clamp gate drive
+* The clamps are gated by the drain swing through XCG, centred on 0.8 VCAS
+* rather than on VPA. Gated by D itself their oxide saw D - VCAS, 2.1 V at the
+* drain peak at ff_cold 1.65 V. The shift keeps the low excursion that turns
+* them on at ss_cold 1.35 V and takes 0.3 V off the high one.
+XCG D clamp_gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, six times the clamps' gates, so clamp_gate follows 0.85 of D
+XRGU VCAS clamp_gate VSS sky130_fd_pr__res_high_po w=0.35 l=63.6 $ 60 kohm, with XRGD sets 0.8 VCAS, 5 uA
+XRGD clamp_gate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=257.5 $ 240 kohm, 24 ns with XCG, far below the carrier
 
 * segment A ballast
 * R_bal = 345.8/(w+0.156) + 325*(l+0.247)/w ohm at tt (w and l in um),
@@ -29,7 +37,7 @@ XSA sa GA VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=6
 XCA da gca sa VSS sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=95.22 ps=105.8 $ 1.5x the switch, as in B
 
 * segment A cascode gate
-XPA gca da VCAS gca sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ B clamp scaled by the cascode width
+XPA gca clamp_gate VCAS gca sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ B clamp scaled by the cascode width
 XMA gca VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, cut from 98 fF with B's; A's cascode still peaks at 2.30 V at ff_cold 1.65 V
 XRA VCAS gca VSS sky130_fd_pr__res_high_po w=1.41 l=5.3 $ about 1.5 kohm, under 1 ns with the smaller gate
 
@@ -41,5 +49,6 @@ CWGB gcb VSS 10f $ B cascode gate
 CWGA gca VSS 5f $ A cascode gate
 CNWB gcb VSS 15f $ n-well of XPB
 CNWA gca VSS 5f $ n-well of XPA
+CWCG clamp_gate VSS 5f $ clamp gate
 
 .ends jabifa_switch

@@ -82,6 +82,18 @@ def test_synthesized_network_meets_its_conditions():
     assert 1 / (2 * math.pi * math.sqrt(network.l_trap * network.c_trap)) == pytest.approx(2 * tuning.F0, rel=1e-9)
 
 
+def test_swing_capacitance_is_cancelled_at_f0_only():
+    c_out, c_swing = 0.3e-12, 0.7e-12
+    network = tuning.synthesize(c_out, 100.0, 10e-9, 3.5e-9, c_swing)
+    drain = 1 / network.drain_admittance(tuning.F0, c_swing)
+    assert drain.real == pytest.approx(100.0, rel=1e-5)
+    assert abs(drain.imag) < 1e-3
+    assert abs(1 / network.drain_admittance(3 * tuning.F0, c_out)) > 300
+    # the small-signal value at f0, or a factor of 2 in the swing value, leaves the drain far from 100 ohm
+    for wrong in (c_out, 2 * c_swing, c_swing / 2):
+        assert abs(1 / network.drain_admittance(tuning.F0, wrong) - 100.0) > 20
+
+
 def test_choke_below_absorbing_inductance_raises():
     with pytest.raises(ValueError):
         tuning.synthesize(1e-12, 80.0, 0.3e-9, 2.5e-9)
@@ -108,12 +120,14 @@ def test_harmonic_balance_against_memoryless_divider():
     conductance = stage.conductance(True)
     supply = 1.5 * (1.5 - (1.5 / (1 + 10 * conductance)).mean()) / 10
     assert result.supply_mw == pytest.approx(supply * 1e3, rel=0.01)
+    # with the switch open the divider leaves the whole supply on the drain; the truncated series rings by a few percent
+    assert result.peak_drain_v == pytest.approx(1.5, rel=0.03)
 
 
 def test_operating_point_file(tmp_path):
     good = tmp_path / "op.log"
     names = ["cgs_b", "cgd_b", "cds_b", "gm_b", "cgs_a", "cgd_a", "cds_a", "gm_a", "cgate_b", "cgate_a", "cwire_d",
-             "ron_b", "ron_a", "rbal"]
+             "ron_b", "ron_a", "rbal", "c_swing"]
     good.write_text("\n".join(f"{name} = 1e-13" for name in names) + "\n")
     assert tuning.read_operating_point(good)["cgs_b"] == 1e-13
     with pytest.raises(ValueError):
@@ -159,8 +173,11 @@ def test_netlist_carries_the_network_values():
 
 def test_design_from_case_meets_its_targets():
     point = tuning.read_operating_point(CASE)
-    network, stage, r_drain, c_out = tuning.design(point, 9.0, -4.0)
-    nominal = tuning.evaluate(network, stage, c_out, 1.5)
-    assert nominal.pout_dbm == pytest.approx(9.0, abs=0.05)
-    assert network.loss_db(c_out) < 1.5
+    network, stage, r_drain, c_out, c_swing = tuning.design(point, 9.5, -4.0)
+    nominal = tuning.evaluate(network, stage, c_out, 1.5, c_swing=c_swing)
+    assert nominal.pout_dbm == pytest.approx(9.5, abs=0.05)
+    assert network.loss_db(c_swing) < 1.5
     assert max(nominal.h2_dbc, nominal.h3_dbc) < -30
+    harmonic, peak = tuning.worst_corners(network, stage, c_out, c_swing)
+    assert harmonic < -25
+    assert peak <= tuning.PEAK_RATIO
