@@ -18,7 +18,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export MKL_NUM_THREADS := 1
 
-.PHONY: sim check test tune clean
+.PHONY: sim check test tune crossings clean
 
 sim:
 	$(SIGNOFF) sim signoff/jabifa.toml acceptance --corner tt --at range=1,0
@@ -45,6 +45,13 @@ build/tune/switch_op.log: benches/switch_op.sp spice/jabifa_switch.spice
 
 tune: build/tune/switch_op.log
 	$(PYTHON) -m jabifa.tuning build/tune/switch_op.log --target $(HIGH_RANGE_DBM) --low $(LOW_RANGE_DBM) --netlist spice/jabifa_network.spice
+
+crossings:
+	mkdir -p build/crossings
+	$(SIGNOFF) sim benches/crossings.toml acceptance -j 2 --out build/crossings/sim \
+	  --corner ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply > build/crossings/sim.log 2>&1 \
+	  || (cat build/crossings/sim.log; exit 1)
+	$(PYTHON) -m jabifa.crossings build/crossings/sim.log build/crossings/sim/spec/table.md doc/crossings.md
 
 clean:
 	rm -rf build spec

@@ -20,20 +20,25 @@ def bench_times(root):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the ngspice CPU time of each bench of a sign-off run.")
-    parser.add_argument("root", help="the sign-off output folder, such as build/signoff")
+    parser = argparse.ArgumentParser(description="Print the ngspice CPU time of each bench of sign-off runs.")
+    parser.add_argument("roots", nargs="+", metavar="LABEL=FOLDER",
+                        help="a label and a sign-off output folder, such as extracted=build/signoff")
     arguments = parser.parse_args(argv)
-    try:
-        times = bench_times(arguments.root)
-    except ValueError as error:
-        print(f"cputime: {error}", file=sys.stderr)
-        return 1
-    if not times:
-        print(f"cputime: no ngspice log under {arguments.root}", file=sys.stderr)
-        return 1
-    print(f"{'bench':<14} {'runs':>5} {'mean s':>8} {'max s':>8} {'total s':>9}")
-    for bench, seconds in sorted(times.items()):
-        print(f"{bench:<14} {len(seconds):>5} {sum(seconds) / len(seconds):>8.1f} {max(seconds):>8.1f} {sum(seconds):>9.1f}")
+    for item in arguments.roots:
+        label, _, root = item.rpartition("=")
+        root = root or label
+        try:
+            times = bench_times(root)
+        except ValueError as error:
+            print(f"cputime: {error}", file=sys.stderr)
+            return 1
+        if not times:
+            print(f"cputime: no ngspice log under {root}", file=sys.stderr)
+            return 1
+        print(f"CPU time, {label or root} ({root})")
+        print(f"{'bench':<14} {'runs':>5} {'mean s':>8} {'max s':>8} {'total s':>9}")
+        for bench, seconds in sorted(times.items()):
+            print(f"{bench:<14} {len(seconds):>5} {sum(seconds) / len(seconds):>8.1f} {max(seconds):>8.1f} {sum(seconds):>9.1f}")
     return 0
 
 

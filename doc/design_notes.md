@@ -10,6 +10,10 @@ Each note records a failure met while designing JABIFA, its cause and its fix. E
 
 **The low range sat 0.7 dB under the stage model at ss_hot.** The model drives the switch with ideal 40 ps edges. Its target middle is now -3.3 dBm, which gave a 177 ohm ballast and a transistor low range of -6.59 dBm to -1.17 dBm over the corners.
 
+**The drain was still high when the switch turned on.** The network cancelled the susceptance of C_out from Eq. 2 at the off operating point (0.30 pF), but over the lower part of the swing the cascode conducts and adds the stack's middle node to the drain. In one-off runs of the acceptance deck at ff_cold 1.65 V, D peaked at 3.80 V in its second hump, right at the turn-on edge, so cascode A saw 2.30 V while its source fell and the ballast held its drain up. The switch operating-point bench now also sweeps the off stage from 0.05 V to 2 VPA in 200 ps and takes the charge over the swing (0.71 pF at tt), and the tuning cancels that capacitance at f0 while the 3f0 open still absorbs the Eq. 2 value. In trial networks that cancelled 1.6, 2.0 and 2.4 times the Eq. 2 value, the worst stack device at ff_cold 1.65 V fell from 2.30 V to 2.07 V, 2.00 V and 1.92 V.
+
+**The tuning chose networks with a sharply peaked drain.** Its stage model showed the drain peaking at 2.43 VPA with the MIMs 12 % low and C_out 15 % low, and the choice held only H2 and H3. The grid now also bounds the drain peak over VPA at the nine passive corners (2.25), and the high-range target of the stage model was raised to 9.5 dBm, since the transistors come out about 0.7 dB below it. No network of the grid reached 2.1 VPA at every passive corner with H2 and H3 under -30 dBc.
+
 **Network loss over budget.** With the switch's C_out at 0.30 pF the loss is 1.30 dB at f0 and 1.67 dB with the choke's DC drop, over the plan's 1.5 dB. The choke and the tank coil sit at the top of the grid (10 nH and 4 nH). This is listed in signoff/pending until the extracted drain capacitance is folded back in.
 
 ## Switch
@@ -17,6 +21,8 @@ Each note records a failure met while designing JABIFA, its cause and its fix. E
 **Coupling MIMs made C_out too large.** A first gate network coupled each cascode gate to D with a MIM capacitor. The switch's effective C_out rose to 1.29 pF, and the network that absorbs it lost too much. The gate now follows D through the cascode's own overlap capacitance against a MIM to VSS, and C_out fell to 0.31 pF.
 
 **A 900 um cascode cost seven points of efficiency.** Its Cgs was charged from the switch's source node in each off half and discharged in the next. A 450 um cascode with overlap coupling raised the drain efficiency of a stage bench with ideal gate drive from 22 % to 37 %.
+
+**The clamps' oxide saw the drain peak.** The cascode gate clamps were gated by D and sourced from VCAS, so their oxide saw D - VCAS, 2.09 V at ff_cold 1.65 V even after the retune, because VCAS dips to 1.54 V at the drain peak. Gating them from the stack's middle nodes instead removed the stress but turned them on at the switch's turn-on edge, while D was still high, and cascode B rose from 1.91 V to 2.09 V. The clamps are now gated by the drain swing through a 0.5 pF MIM onto a node biased at 0.8 VCAS, which keeps the low excursion that turns them on at ss_cold 1.35 V and takes about 0.3 V off the high one (1.69 V at ff_cold 1.65 V).
 
 **Segment A wasted power in its ballast.** A large stack in segment A charged its drain capacitance through the ballast on every cycle. Segment A was shrunk to 60 um and 90 um.
 
