@@ -1,6 +1,7 @@
 # JABIFA build and check
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -18,7 +19,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export MKL_NUM_THREADS := 1
 
-.PHONY: sim check test tune crossings clean
+.PHONY: sim check test tune crossings layout layout-png clean
 
 sim:
 	$(SIGNOFF) sim signoff/jabifa.toml acceptance --corner tt --at range=1,0
@@ -26,7 +27,7 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -52,6 +53,28 @@ crossings:
 	  --corner ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply > build/crossings/sim.log 2>&1 \
 	  || (cat build/crossings/sim.log; exit 1)
 	$(PYTHON) -m jabifa.crossings build/crossings/sim.log build/crossings/sim/spec/table.md doc/crossings.md
+
+# Switch stage layout and its LVS schematic: the drawn switch replaces the
+# ideal wire-load capacitors (CW*, CN*), so the LVS copy drops them
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
+
+$(LAYOUT_DIR)/jabifa_switch.gds: layout/jabifa_switch.tcl
+	mkdir -p $(LAYOUT_DIR)
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/jabifa_switch.tcl < /dev/null
+	test -s $@
+
+$(LAYOUT_DIR)/jabifa_switch.spice: spice/jabifa_switch.spice
+	mkdir -p $(LAYOUT_DIR)
+	grep -v -E '^C(W|N)[A-Z0-9]* ' $< > $@
+	! grep -q -E '^[Cc]' $@
+
+layout: $(LAYOUT_DIR)/jabifa_switch.gds $(LAYOUT_DIR)/jabifa_switch.spice
+
+doc/jabifa_switch_layout.png: $(LAYOUT_DIR)/jabifa_switch.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+layout-png: doc/jabifa_switch_layout.png
 
 clean:
 	rm -rf build spec

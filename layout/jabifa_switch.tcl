@@ -1,0 +1,343 @@
+# JABIFA switch stage layout
+
+# Device sizes as in spice/jabifa_switch.spice; a MOS w is the total over nf fingers
+set size(XSB)  {w 300 l 0.15 nf 60}
+set size(XCB)  {w 450 l 0.15 nf 90}
+set size(XSA)  {w 60 l 0.15 nf 12}
+set size(XCA)  {w 90 l 0.15 nf 18}
+set size(XPB)  {w 40 l 0.15 nf 8}
+set size(XPA)  {w 9 l 0.15 nf 1}
+set size(XRB)  {w 5 l 6.4}
+set size(XRA)  {w 1.41 l 5.3}
+set size(XBAL) {w 10 l 4.16}
+set size(XMB)  {w 14 l 14}
+set size(XMA)  {w 5 l 5}
+
+# Spacing and strap sizes (um)
+set gap 0.4
+set bus_height 4.0
+set gate_spine 2.0
+set net_spine 1.2
+
+set out_dir build/layout
+if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
+file mkdir $out_dir
+
+# Paint helpers, in um
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5 0 0 0 c $layer
+    port make $index
+}
+
+# Cut vias of one layer pair over an area, with both metals around them
+proc via_area {via x1 y1 x2 y2} {
+    array set below {via1 metal1 via2 metal2 via3 metal3}
+    array set above {via1 metal2 via2 metal3 via3 metal4}
+    set m 0.06
+    rect $below($via) [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+    rect $above($via) [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+    rect $via $x1 $y1 $x2 $y2
+}
+
+proc via_stack {vias x1 y1 x2 y2} {
+    foreach via $vias {via_area $via $x1 $y1 $x2 $y2}
+}
+
+# Place one kit device centred at (x, y) and keep its drawn sizes
+proc device {name kind x y args} {
+    global size geom
+    set params $size($name)
+    if {$kind in {nfet_01v8 pfet_01v8}} {
+        dict set params w [expr {[dict get $params w] / double([dict get $params nf])}]
+    }
+    set params [dict merge $params $args]
+    puts "placing $name ($kind) at $x $y"
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$params]
+    load jabifa_switch
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+    set geom($name) [dict merge $params [dict create x $x y $y kind $kind]]
+}
+
+proc g {name key} {
+    global geom
+    return [dict get $geom($name) $key]
+}
+
+# MOS outline from the kit generator: strip pitch, gate pad rows, guard ring
+proc finger_width {name} {
+    global size
+    return [expr {[dict get $size($name) w] / double([dict get $size($name) nf])}]
+}
+proc half_fingers {name} {
+    global size
+    return [expr {[dict get $size($name) nf] * ([dict get $size($name) l] + 0.33) / 2.0}]
+}
+proc strip_x {name k} {
+    return [expr {[g $name x] + ($k - [g $name nf] / 2.0) * ([g $name l] + 0.33)}]
+}
+proc pad_rows {name kind} {
+    set h [expr {[finger_width $name] / 2.0}]
+    if {$kind eq "pfet_01v8"} {return [list [expr {$h + 0.205}] [expr {$h + 0.435}]]}
+    return [list [expr {$h + 0.16}] [expr {$h + 0.39}]]
+}
+proc guard_x {name kind} {
+    if {$kind eq "pfet_01v8"} {return [expr {[half_fingers $name] + 0.835}]}
+    return [expr {[half_fingers $name] + 0.655}]
+}
+proc guard_y {name kind} {
+    if {$kind eq "pfet_01v8"} {return [expr {[finger_width $name] / 2.0 + 0.95}]}
+    return [expr {[finger_width $name] / 2.0 + 0.87}]
+}
+
+# Resistor and MIM outlines from the kit generator
+proc res_half_height {name} {
+    global size
+    return [expr {([dict get $size($name) l] - 0.16) / 2.0 + 2.81}]
+}
+proc res_half_width {name} {
+    global size
+    return [expr {[dict get $size($name) w] / 2.0 + 0.65}]
+}
+proc res_pad {name side} {
+    set hl [expr {([g $name l] - 0.16) / 2.0}]
+    set hw [expr {[g $name w] / 2.0 - 0.05}]
+    if {$side eq "top"} {
+        set y1 [expr {[g $name y] + $hl + 0.055}]
+        set y2 [expr {[g $name y] + $hl + 2.1}]
+    } else {
+        set y1 [expr {[g $name y] - $hl - 2.1}]
+        set y2 [expr {[g $name y] - $hl - 0.055}]
+    }
+    return [list [expr {[g $name x] - $hw}] $y1 [expr {[g $name x] + $hw}] $y2]
+}
+proc mim_top {name} {
+    set w [g $name w]
+    set l [g $name l]
+    return [list [expr {[g $name x] - $w / 2.0 - 0.535}] [expr {[g $name y] - $l / 2.0 + 0.195}] \
+                 [expr {[g $name x] + $w / 2.0 - 0.925}] [expr {[g $name y] + $l / 2.0 - 0.195}]]
+}
+
+# Vias from the even (source) or odd (drain) strips up to metal2, between y offsets
+proc strip_vias {name parity y1 y2} {
+    set y [g $name y]
+    for {set k $parity} {$k <= [g $name nf]} {incr k 2} {
+        set x [strip_x $name $k]
+        rect metal1 [expr {$x - 0.13}] [expr {$y + $y1 - 0.03}] [expr {$x + 0.13}] [expr {$y + $y2 + 0.03}]
+        rect via1 [expr {$x - 0.13}] [expr {$y + $y1}] [expr {$x + 0.13}] [expr {$y + $y2}]
+    }
+}
+
+# Join the gate pads above and below the fingers and run both rows out to x_to
+proc gate_bars {name x_to} {
+    lassign [pad_rows $name [g $name kind]] lo hi
+    set x [g $name x]
+    set y [g $name y]
+    set h [half_fingers $name]
+    foreach s {1 -1} {
+        rect metal1 [expr {$x - $h}] [expr {$y + $s * $lo}] [expr {$x + $h}] [expr {$y + $s * $hi}]
+        rect metal1 [expr {$x_to > $x ? $x + $h : $x - $h}] [expr {$y + $s * $lo}] $x_to [expr {$y + $s * $hi}]
+    }
+}
+
+# Start the top cell
+load jabifa_switch
+
+# Columns: GB spine, segment B, gcb spine, B gate network, VCAS spine, A gate network, gca spine, segment A, GA spine
+set row_w [finger_width XSB]
+set x_b [expr {max(0.5 + $gate_spine + $gap + [guard_x XSB nfet_01v8], 0.5 + [guard_x XCB nfet_01v8])}]
+set x_gb [expr {$x_b - [guard_x XSB nfet_01v8] - $gap - $gate_spine}]
+set x_gcb [expr {$x_b + [guard_x XCB nfet_01v8] + $gap}]
+set x_gpb [expr {$x_gcb + $net_spine + 0.6}]
+set x_pb [expr {max($x_gpb + 0.5 + $gap + [guard_x XPB pfet_01v8], $x_gcb + $net_spine + $gap + [res_half_width XRB])}]
+set x_vcas [expr {$x_pb + max([guard_x XPB pfet_01v8], [res_half_width XRB]) + $gap}]
+set x_pa [expr {$x_vcas + $net_spine + $gap + max([guard_x XPA pfet_01v8], [res_half_width XRA])}]
+set x_gpa [expr {$x_pa + [guard_x XPA pfet_01v8] + $gap}]
+set x_gca [expr {max($x_gpa + 0.5 + 0.6, $x_pa + [res_half_width XRA] + $gap)}]
+set x_a [expr {$x_gca + $net_spine + $gap + max([guard_x XCA nfet_01v8], [res_half_width XBAL] - $net_spine - $gap)}]
+set x_ga [expr {$x_a + [guard_x XSA nfet_01v8] + $gap}]
+set x_right [expr {max($x_ga + $gate_spine, $x_a + [guard_x XCA nfet_01v8], $x_a + [res_half_width XBAL]) + 0.5}]
+
+# Rows: VSS bus, switches, cascodes; gate networks stacked from the bus up
+set y_s [expr {$bus_height + $row_w / 2.0 + 1.5}]
+set y_c [expr {$y_s + 2 * [guard_y XSB nfet_01v8] + 0.6}]
+set y_low [expr {$bus_height + 0.5}]
+set y_rb [expr {$y_low + [res_half_height XRB]}]
+set y_pb [expr {$y_rb + [res_half_height XRB] + $gap + [guard_y XPB pfet_01v8]}]
+set y_ra [expr {$y_low + [res_half_height XRA]}]
+set y_pa [expr {$y_ra + [res_half_height XRA] + $gap + [guard_y XPA pfet_01v8]}]
+set y_bal [expr {$y_c + [guard_y XCA nfet_01v8] + $gap + [res_half_height XBAL]}]
+set y_d [expr {max($y_bal + [res_half_height XBAL], $y_pa + [guard_y XPA pfet_01v8], $y_pb + [guard_y XPB pfet_01v8]) + 0.5}]
+set y_top [expr {$y_d + $bus_height}]
+
+# Place the segment B stack, each switch under its own cascode
+device XSB nfet_01v8 $x_b $y_s viagb 100
+device XCB nfet_01v8 $x_b $y_c
+
+# Place the segment A stack and its ballast above
+device XSA nfet_01v8 $x_a $y_s viagb 100
+device XCA nfet_01v8 $x_a $y_c
+device XBAL res_high_po_5p73 $x_a $y_bal
+
+# Place the cascode gate networks: resistor under its clamp
+device XRB res_high_po_5p73 $x_pb $y_rb
+device XPB pfet_01v8 $x_pb $y_pb viagb 100
+device XRA res_high_po_1p41 $x_pa $y_ra
+device XPA pfet_01v8 $x_pa $y_pa viagb 100
+
+# Place the MIM capacitors under the VSS bus, top plates below their gate spines
+set y_mb [expr {-[dict get $size(XMB) l] / 2.0 - 0.2}]
+set y_ma [expr {-[dict get $size(XMA) l] / 2.0 - 0.2}]
+device XMB cap_mim_m3_1 [expr {$x_gcb + $net_spine + 0.925 - [dict get $size(XMB) w] / 2.0}] $y_mb
+device XMA cap_mim_m3_1 [expr {$x_gca + $net_spine + 0.925 - [dict get $size(XMA) w] / 2.0}] $y_ma
+set y_bottom [expr {min(2 * $y_mb, 2 * $y_ma)}]
+
+puts "outline: x 0 to $x_right, y $y_bottom to $y_top"
+
+# Draw the VSS and D buses
+rect metal2 0.5 0 [expr {$x_right - 0.5}] $bus_height
+via_area via2 0.6 0.1 [expr {$x_right - 0.6}] [expr {$bus_height - 0.1}]
+rect metal2 0.5 $y_d [expr {$x_right - 0.5}] $y_top
+via_area via2 0.6 [expr {$y_d + 0.1}] [expr {$x_right - 0.6}] [expr {$y_top - 0.1}]
+
+# Strap the switches: sources down to VSS, drains up to the stack middle
+set hw [expr {$row_w / 2.0}]
+foreach {sw cas} {XSB XCB XSA XCA} {
+    set x [g $sw x]
+    set hs [half_fingers $sw]
+    set hc [half_fingers $cas]
+    strip_vias $sw 0 [expr {-$hw + 0.03}] -0.2
+    strip_vias $sw 1 0.2 [expr {$hw - 0.03}]
+    strip_vias $cas 0 [expr {-$hw + 0.03}] -0.2
+    strip_vias $cas 1 0.2 [expr {$hw - 0.03}]
+
+    # VSS plate with the guard ring tied under it
+    set gy [expr {$y_s - [guard_y $sw nfet_01v8] + 0.2}]
+    rect metal1 [expr {$x - $hs}] [expr {$gy - 0.2}] [expr {$x + $hs}] [expr {$gy - 0.8}]
+    via_area via1 [expr {$x - $hs + 0.1}] [expr {$gy - 0.74}] [expr {$x + $hs - 0.1}] [expr {$gy - 0.3}]
+    rect metal2 [expr {$x - $hs - 0.2}] 0 [expr {$x + $hs + 0.2}] [expr {$y_s - 0.14}]
+    via_stack {via2 via3} [expr {$x - $hs}] 0.3 [expr {$x + $hs}] [expr {$y_s - 0.6}]
+
+    # Stack middle plate
+    rect metal2 [expr {$x - $hs - 0.2}] [expr {$y_s + 0.14}] [expr {$x + $hs + 0.2}] [expr {$y_c - 0.14}]
+    rect metal2 [expr {$x - $hc - 0.2}] [expr {$y_c - $hw - 0.1}] [expr {$x + $hc + 0.2}] [expr {$y_c - 0.14}]
+    via_stack {via2 via3} [expr {$x - $hs}] [expr {$y_s + 0.6}] [expr {$x + $hs}] [expr {$y_c - 0.6}]
+}
+
+# Strap the segment B cascode drains up to the D bus
+set hc [half_fingers XCB]
+rect metal2 [expr {$x_b - $hc - 0.2}] [expr {$y_c + 0.14}] [expr {$x_b + $hc + 0.2}] $y_d
+via_area via2 [expr {$x_b - $hc}] [expr {$y_c + 0.6}] [expr {$x_b + $hc}] [expr {$y_d + 0.5}]
+
+# Strap the segment A cascode drains to the ballast, and the ballast to the D bus
+set hc [half_fingers XCA]
+lassign [res_pad XBAL bottom] px1 py1 px2 py2
+rect metal2 [expr {$x_a - $hc - 0.2}] [expr {$y_c + 0.14}] [expr {$x_a + $hc + 0.2}] $py2
+rect metal2 $px1 $py1 $px2 $py2
+via_area via1 [expr {$px1 + 0.2}] [expr {$py1 + 0.2}] [expr {$px2 - 0.2}] [expr {$py2 - 0.2}]
+lassign [res_pad XBAL top] qx1 qy1 qx2 qy2
+via_area via1 [expr {$qx1 + 0.2}] [expr {$qy1 + 0.2}] [expr {$qx2 - 0.2}] [expr {$qy2 - 0.2}]
+rect metal2 $qx1 $qy1 $qx2 $y_d
+
+# Run the switch gates out to the GB and GA spines
+gate_bars XSB [expr {$x_gb + $gate_spine}]
+gate_bars XSA $x_ga
+lassign [pad_rows XSB nfet_01v8] lo hi
+rect metal1 $x_gb $y_bottom [expr {$x_gb + $gate_spine}] [expr {$y_s + $hi}]
+rect metal1 $x_ga $y_bottom [expr {$x_ga + $gate_spine}] [expr {$y_s + $hi}]
+
+# Run the cascode gates out to the gcb and gca spines
+gate_bars XCB $x_gcb
+gate_bars XCA [expr {$x_gca + $net_spine}]
+set top_gcb [expr {max($y_c + $hi, $y_pb - [finger_width XPB] / 2.0 + 1.0)}]
+set top_gca [expr {max($y_c + $hi, $y_pa - [finger_width XPA] / 2.0 + 1.0)}]
+via_area via1 [expr {$x_gcb + 0.06}] [expr {$y_low + 0.06}] [expr {$x_gcb + $net_spine - 0.06}] [expr {$top_gcb - 0.06}]
+via_area via1 [expr {$x_gca + 0.06}] [expr {$y_low + 0.06}] [expr {$x_gca + $net_spine - 0.06}] [expr {$top_gca - 0.06}]
+
+# Clamp B: drains to gcb below, sources to VCAS above, gate to D, body to its resistor
+set hpb [expr {[finger_width XPB] / 2.0}]
+strip_vias XPB 1 [expr {-$hpb + 0.03}] -0.2
+strip_vias XPB 0 0.2 [expr {$hpb - 0.03}]
+rect metal2 $x_gcb [expr {$y_pb - $hpb}] [expr {$x_pb + [half_fingers XPB] + 0.2}] [expr {$y_pb - 0.14}]
+rect metal2 [expr {$x_pb - [half_fingers XPB] - 0.2}] [expr {$y_pb + 0.14}] [expr {$x_vcas + $net_spine}] [expr {$y_pb + $hpb}]
+gate_bars XPB $x_gpb
+lassign [pad_rows XPB pfet_01v8] plo phi
+rect metal1 $x_gpb [expr {$y_pb - $phi}] [expr {$x_gpb + 0.5}] [expr {$y_d + 0.6}]
+via_area via1 [expr {$x_gpb + 0.06}] [expr {$y_d + 0.1}] [expr {$x_gpb + 0.44}] [expr {$y_d + 0.54}]
+lassign [res_pad XRB top] rx1 ry1 rx2 ry2
+set body_y [expr {$y_pb - [guard_y XPB pfet_01v8] + 0.235}]
+rect metal1 [expr {$x_pb - 0.5}] $ry2 [expr {$x_pb + 0.5}] $body_y
+rect metal1 $x_gcb [expr {$ry1 + 0.3}] $rx1 [expr {$ry2 - 0.3}]
+
+# Resistor B: VCAS end to the VCAS spine
+lassign [res_pad XRB bottom] rx1 ry1 rx2 ry2
+via_area via1 [expr {$rx1 + 0.2}] [expr {$ry1 + 0.2}] [expr {$rx2 - 0.2}] [expr {$ry2 - 0.2}]
+rect metal2 $rx1 $ry1 [expr {$x_vcas + $net_spine}] $ry2
+
+# Clamp A: drain to gca below, source to VCAS above, gate to the ballast foot, body to its resistor
+set hpa [expr {[finger_width XPA] / 2.0}]
+strip_vias XPA 1 [expr {-$hpa + 0.03}] -0.2
+strip_vias XPA 0 0.2 [expr {$hpa - 0.03}]
+rect metal2 [expr {$x_pa - 0.4}] [expr {$y_pa - $hpa}] [expr {$x_gca + $net_spine}] [expr {$y_pa - $hpa + 1.0}]
+rect metal2 [expr {$x_pa - 0.4}] [expr {$y_pa - $hpa}] [expr {$x_pa + 0.4}] [expr {$y_pa - 0.14}]
+rect metal2 $x_vcas [expr {$y_pa + 0.14}] [expr {$x_pa + 0.4}] [expr {$y_pa + $hpa}]
+gate_bars XPA [expr {$x_gpa + 0.5}]
+lassign [pad_rows XPA pfet_01v8] plo phi
+rect metal1 $x_gpa [expr {$y_pa - $phi}] [expr {$x_gpa + 0.5}] [expr {$y_pa + $phi}]
+rect metal1 $x_gpa [expr {$py1 + 0.3}] $px1 [expr {$py2 - 0.3}]
+lassign [res_pad XRA top] rx1 ry1 rx2 ry2
+set body_y [expr {$y_pa - [guard_y XPA pfet_01v8] + 0.235}]
+rect metal1 [expr {$x_pa - 0.5}] $ry2 [expr {$x_pa + 0.5}] $body_y
+rect metal1 $rx2 [expr {$ry1 + 0.3}] [expr {$x_gca + $net_spine}] [expr {$ry2 - 0.3}]
+
+# Resistor A: VCAS end to the VCAS spine
+lassign [res_pad XRA bottom] rx1 ry1 rx2 ry2
+via_area via1 [expr {$rx1 + 0.2}] [expr {$ry1 + 0.2}] [expr {$rx2 - 0.2}] [expr {$ry2 - 0.2}]
+rect metal2 $x_vcas $ry1 $rx2 $ry2
+
+# VCAS spine, down to its port under the VSS bus on metal4
+set top_vcas [expr {max($y_pb, $y_pa) + [finger_width XPA] / 2.0}]
+rect metal2 $x_vcas $y_low [expr {$x_vcas + $net_spine}] $top_vcas
+via_stack {via2 via3} [expr {$x_vcas + 0.1}] [expr {$y_low + 0.1}] [expr {$x_vcas + $net_spine - 0.1}] [expr {$y_low + 0.9}]
+rect metal4 $x_vcas $y_bottom [expr {$x_vcas + $net_spine}] [expr {$y_low + 1.0}]
+
+# MIM top plates up to the foot of each gate spine
+foreach {mim x_spine} [list XMB $x_gcb XMA $x_gca] {
+    lassign [mim_top $mim] mx1 my1 mx2 my2
+    via_stack {via2 via3} [expr {$x_spine + 0.1}] [expr {$y_low + 0.1}] [expr {$x_spine + $net_spine - 0.1}] [expr {$y_low + 0.9}]
+    rect metal4 $x_spine $my2 [expr {$x_spine + $net_spine}] [expr {$y_low + 1.0}]
+}
+
+# Label the ports
+port_label D metal3 0.5 $y_d [expr {$x_right - 0.5}] $y_top 1
+port_label GA metal1 $x_ga $y_bottom [expr {$x_ga + $gate_spine}] [expr {$y_bottom + 1.0}] 2
+port_label GB metal1 $x_gb $y_bottom [expr {$x_gb + $gate_spine}] [expr {$y_bottom + 1.0}] 3
+port_label VCAS metal4 $x_vcas $y_bottom [expr {$x_vcas + $net_spine}] [expr {$y_bottom + 1.0}] 4
+port_label VSS metal3 0.5 0 [expr {$x_right - 0.5}] $bus_height 5
+
+# Label the inner nets that the benches probe
+foreach {net x y} [list sb $x_b [expr {($y_s + $y_c) / 2.0}] sa $x_a [expr {($y_s + $y_c) / 2.0}] \
+        da $x_a [expr {$y_c + 1.0}] gcb [expr {$x_gcb + 0.6}] [expr {$y_low + 3.0}] \
+        gca [expr {$x_gca + 0.6}] [expr {$y_low + 3.0}]] {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $net FreeSans 0.3 0 0 0 c metal2
+}
+
+# Check and write
+select top cell
+drc catchup
+drc check
+puts "magic drc: [llength [drc listall why]] rules broken"
+foreach {rule boxes} [drc listall why] {puts "  $rule: [llength $boxes]"
+    if {[llength $boxes] < 20} {foreach b $boxes {puts "    [lmap v $b {expr {$v / 200.0}}]"}}
+}
+gds write $out_dir/jabifa_switch.gds
+puts "wrote $out_dir/jabifa_switch.gds"
+quit -noprompt
