@@ -14,6 +14,11 @@ set size(XMB)  {w 14 l 14}
 set size(XMA)  {w 5 l 5}
 
 # Spacing and strap sizes (um)
+# The kit carries no current-density rule; the straps use the aluminium
+# estimates for sky130 of 0.65 mA/um on met1 and met2 and 1.5 mA/um on met3
+# and met4, at the 80 mA peak drain current.
+set peak_ma 80.0
+array set ma_per_um {metal2 0.65 metal3 1.5 metal4 1.5}
 set gap 0.4
 set bus_height 4.0
 set gate_spine 2.0
@@ -230,6 +235,14 @@ foreach {sw cas} {XSB XCB XSA XCA} {
     rect metal2 [expr {$x - $hc - 0.2}] [expr {$y_c - $hw - 0.1}] [expr {$x + $hc + 0.2}] [expr {$y_c - 0.14}]
     via_stack {via2 via3} [expr {$x - $hs}] [expr {$y_s + 0.6}] [expr {$x + $hs}] [expr {$y_c - 0.6}]
 }
+
+# Report the strap capacity across the stack width
+set strap_b [expr {2 * [half_fingers XSB]}]
+set strap_d [expr {2 * [half_fingers XCB]}]
+puts [format "VSS and stack middle straps: %.1f um of metal2 to metal4, %.0f mA for %.0f mA peak" $strap_b \
+    [expr {$strap_b * ($ma_per_um(metal2) + $ma_per_um(metal3) + $ma_per_um(metal4))}] $peak_ma]
+puts [format "D strap: %.1f um of metal2 and metal3, %.0f mA for %.0f mA peak" $strap_d \
+    [expr {$strap_d * ($ma_per_um(metal2) + $ma_per_um(metal3))}] $peak_ma]
 
 # Strap the segment B cascode drains up to the D bus
 set hc [half_fingers XCB]
