@@ -24,8 +24,8 @@ XRB VCAS gcb VSS sky130_fd_pr__res_high_po w=5 l=6.4 $ about 500 ohm, gate time 
 * drain peak at ff_cold 1.65 V. The shift keeps the low excursion that turns
 * them on at ss_cold 1.35 V and takes 0.3 V off the high one.
 XCG D clamp_gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, six times the clamps' gates, so clamp_gate follows 0.85 of D
-XRGU VCAS clamp_gate VSS sky130_fd_pr__res_high_po w=0.35 l=63.6 $ 60 kohm, with XRGD sets 0.8 VCAS, 5 uA
-XRGD clamp_gate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=257.5 $ 240 kohm, 24 ns with XCG, far below the carrier
+XRGU VCAS clamp_gate VSS sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm, with XRGD sets 0.8 VCAS for 16 uA, which the VCAS source carries with a few mV of drop
+XRGD clamp_gate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.2 $ 80 kohm, 8 ns with XCG, twenty periods of the carrier
 
 * segment A ballast
 * R_bal = 345.8/(w+0.156) + 325*(l+0.247)/w ohm at tt (w and l in um),
