@@ -23,9 +23,10 @@ XRB VCAS gcb VSS sky130_fd_pr__res_high_po w=5 l=6.4 $ about 500 ohm, gate time 
 * rather than on VPA. Gated by D itself their oxide saw D - VCAS, 2.1 V at the
 * drain peak at ff_cold 1.65 V. The shift keeps the low excursion that turns
 * them on at ss_cold 1.35 V and takes 0.3 V off the high one.
-XCG D clamp_gate sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, six times the clamps' gates, so clamp_gate follows 0.85 of D
-XRGU VCAS clamp_gate VSS sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm, with XRGD sets 0.8 VCAS for 16 uA, which the VCAS source carries with a few mV of drop
-XRGD clamp_gate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85.2 $ 80 kohm, 8 ns with XCG, twenty periods of the carrier
+XCG D clamp_gate sky130_fd_pr__cap_mim_m3_1 w=24 l=10.67 $ 0.52 pF, six times the clamps' gates, so clamp_gate follows about 0.85 of D
+XRGU VCAS clamp_gate VSS sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm, with XRGD1 and XRGD2 sets 0.8 VCAS for 16 uA, a few mV of drop in the VCAS source
+XRGD1 clamp_gate clamp_tap VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, half of the lower leg, so that each half lies along the D bus
+XRGD2 clamp_tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, 8 ns with XCG, twenty periods of the carrier
 
 * segment A ballast
 * R_bal = 345.8/(w+0.156) + 325*(l+0.247)/w ohm at tt (w and l in um),
