@@ -6,6 +6,8 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
 
 # The stage model has ideal gate drive, and the transistor low range came out
 # 0.7 dB below it at ss_hot, so the model's middle is set that much higher.
@@ -37,39 +39,42 @@ check: test layout
 	cat signoff/pending; \
 	exit $$status
 
-build/tune/switch_op.log: benches/switch_op.sp spice/jabifa_switch.spice
+# Run a tuning deck at tt: $(1) is its title, $(2) the netlist, $(3) the bench, $(4) the log.
+define tune_deck
 	mkdir -p build/tune
-	printf '* switch operating point at tt\n.lib $(KIT_LIB) tt\n.temp 27\n.param vdd=1.5\n.include ../../benches/switch_op.sp\n.end\n' > build/tune/switch_op.sp
+	printf '* $(1)\n.lib $(KIT_LIB) tt\n.temp 27\n.param vdd=1.5\n.include $(2)\n.include $(3)\n.end\n' > $(4:.log=.sp)
 	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/tune/.spiceinit
-	cd build/tune && ngspice -b switch_op.sp > switch_op.log 2>&1 || (cat switch_op.log; exit 1)
-	@! grep -q "Transient op finished" build/tune/switch_op.log || (echo "switch_op: the operating point did not converge"; exit 1)
+	cd build/tune && ngspice -b $(notdir $(4:.log=.sp)) > $(notdir $(4)) 2>&1 || (cat $(notdir $(4)); exit 1)
+	@! grep -q "Transient op finished" $(4) || (echo "$(4): the operating point did not converge"; exit 1)
+	@! grep -qi "error" $(4) || (grep -i "error" $(4); exit 1)
+endef
 
-tune: build/tune/switch_op.log
-	$(PYTHON) -m jabifa.tuning build/tune/switch_op.log --target $(HIGH_RANGE_DBM) --low $(LOW_RANGE_DBM) --netlist spice/jabifa_network.spice
+build/tune/switch_op.log: benches/switch_op.sp spice/jabifa_switch.spice
+	$(call tune_deck,switch device terms at tt,../../spice/jabifa_switch.spice,../../benches/switch_op.sp,$@)
 
-crossings:
-	mkdir -p build/crossings
-	$(SIGNOFF) sim benches/crossings.toml acceptance -j 2 --out build/crossings/sim \
-	  --corner ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply > build/crossings/sim.log 2>&1 \
-	  || (cat build/crossings/sim.log; exit 1)
-	$(PYTHON) -m jabifa.crossings build/crossings/sim.log build/crossings/sim/spec/table.md doc/crossings.md
+build/tune/drain_schematic.log: benches/switch_drain.sp spice/jabifa_switch.spice
+	$(call tune_deck,switch drain terms at tt from the schematic,../../spice/jabifa_switch.spice,../../benches/switch_drain.sp,$@)
 
-# Switch stage layout and its LVS schematic: the drawn switch replaces the
-# ideal wire-load capacitors (CW*, CN*), so the LVS copy drops them
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_DIR := build/layout
+build/extracted/jabifa_switch.spice: $(LAYOUT_DIR)/jabifa_switch.gds spice/jabifa_switch.spice signoff/jabifa_switch.toml
+	$(SIGNOFF) extract signoff/jabifa_switch.toml
+
+build/tune/drain_extracted.log: benches/switch_drain.sp build/extracted/jabifa_switch.spice
+	$(call tune_deck,switch drain terms at tt from the extracted layout,../extracted/jabifa_switch.spice,../../benches/switch_drain.sp,$@)
+
+tune: build/tune/switch_op.log build/tune/drain_schematic.log build/tune/drain_extracted.log
+	$(PYTHON) -m jabifa.tuning build/tune/switch_op.log --drain build/tune/drain_schematic.log build/tune/drain_extracted.log \
+	  --target $(HIGH_RANGE_DBM) --low $(LOW_RANGE_DBM) --netlist spice/jabifa_network.spice
+
+# switch stage layout
 
 $(LAYOUT_DIR)/jabifa_switch.gds: layout/jabifa_switch.tcl
 	mkdir -p $(LAYOUT_DIR)
-	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/jabifa_switch.tcl < /dev/null
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/jabifa_switch.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 \
+	  || (cat $(LAYOUT_DIR)/magic.log; exit 1)
+	grep -E "^(placing|outline|magic drc|wrote)|Strap|strap" $(LAYOUT_DIR)/magic.log
 	test -s $@
 
-$(LAYOUT_DIR)/jabifa_switch.spice: spice/jabifa_switch.spice
-	mkdir -p $(LAYOUT_DIR)
-	grep -v -E '^C(W|N)[A-Z0-9]* ' $< > $@
-	! grep -q -E '^[Cc]' $@
-
-layout: $(LAYOUT_DIR)/jabifa_switch.gds $(LAYOUT_DIR)/jabifa_switch.spice
+layout: $(LAYOUT_DIR)/jabifa_switch.gds
 
 doc/jabifa_switch_layout.png: $(LAYOUT_DIR)/jabifa_switch.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@

@@ -289,8 +289,12 @@ def harmonic_balance(network, stage, c_out, vpa, high_range=True, c_swing=None):
                   supply * 1e3, 100 * power[0] / supply, float(waveform.max()))
 
 
-def read_operating_point(path):
-    """The 'name = number' lines of the switch operating-point run."""
+DEVICE_TERMS = ["cgs_b", "cgd_b", "cds_b", "gm_b", "cgs_a", "cgd_a", "cds_a", "gm_a", "cgate_b", "cgate_a"]
+DRAIN_TERMS = ["ron_b", "ron_a", "rbal", "c_drain", "c_swing"]
+
+
+def read_operating_point(path, needed=DEVICE_TERMS):
+    """The 'name = number' lines of a switch tuning run."""
     values = {}
     try:
         text = open(path).read()
@@ -301,11 +305,21 @@ def read_operating_point(path):
             values[name] = float(number)
         except ValueError:
             raise ValueError(f"{path}: {name} = {number} is no number") from None
-    needed = ["cgs_b", "cgd_b", "cds_b", "gm_b", "cgs_a", "cgd_a", "cds_a", "gm_a", "cgate_b", "cgate_a", "cwire_d",
-              "ron_b", "ron_a", "rbal", "c_swing"]
     if missing := [name for name in needed if name not in values]:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
     return values
+
+
+def fold_back(devices, schematic, extracted):
+    """Operating point of the drawn switch: the schematic's device terms, the extracted drain terms, and as drain
+    wiring the capacitance that the layout adds at D (extracted less schematic, at 3f0)."""
+    added = extracted["c_drain"] - schematic["c_drain"]
+    if added < 0:
+        raise ValueError(f"the extracted drain has {-added * 1e15:.1f} fF less than the schematic's, which no drawing gives")
+    point = {name: devices[name] for name in DEVICE_TERMS}
+    point.update({name: extracted[name] for name in ("ron_b", "ron_a", "rbal", "c_swing")})
+    point["cwire_d"] = added
+    return point
 
 
 def stage_output_capacitance(point):
@@ -480,14 +494,18 @@ def ballast_length(r_ballast, width=10.0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the class-F output network from the switch operating point.")
-    parser.add_argument("operating_point", help="log of the switch operating-point run")
+    parser.add_argument("operating_point", help="log of the switch device-term run, on the schematic")
+    parser.add_argument("--drain", nargs=2, required=True, metavar=("SCHEMATIC", "EXTRACTED"),
+                        help="logs of the switch drain-term run on the schematic and on the extracted layout")
     parser.add_argument("--target", type=float, default=9.0, help="high-range output power at tt, dBm")
     parser.add_argument("--low", type=float, default=-4.0, help="middle of the low-range corner spread, dBm")
     parser.add_argument("--netlist", help="write the network subcircuit to this file")
     arguments = parser.parse_args(argv)
     try:
-        point = read_operating_point(arguments.operating_point)
-        print(f"reading {arguments.operating_point}")
+        print(f"reading {arguments.operating_point} and {' and '.join(arguments.drain)}")
+        point = fold_back(read_operating_point(arguments.operating_point),
+                          *(read_operating_point(path, DRAIN_TERMS) for path in arguments.drain))
+        print(f"drain wiring from the layout: {point['cwire_d'] * 1e15:.1f} fF")
         network, stage, r_drain, c_out, c_swing = design(point, arguments.target, arguments.low)
     except ValueError as error:
         print(f"tuning: {error}", file=sys.stderr)
@@ -496,7 +514,8 @@ def main(argv=None):
     print(f"ballast_length_um = {ballast_length(stage.r_ballast):.3f}   at w = 10 um")
     if arguments.netlist:
         with open(arguments.netlist, "w") as handle:
-            command = f"python3 -m jabifa.tuning {arguments.operating_point} --target {arguments.target:g} --low {arguments.low:g} --netlist"
+            command = (f"python3 -m jabifa.tuning {arguments.operating_point} --drain {' '.join(arguments.drain)} "
+                       f"--target {arguments.target:g} --low {arguments.low:g} --netlist")
             handle.write(netlist(network, stage, r_drain, c_out, command=command, c_swing=c_swing))
         print(f"wrote {arguments.netlist}")
     return 0

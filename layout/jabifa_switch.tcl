@@ -10,8 +10,12 @@ set size(XPA)  {w 9 l 0.15 nf 1}
 set size(XRB)  {w 5 l 6.4}
 set size(XRA)  {w 1.41 l 5.3}
 set size(XBAL) {w 10 l 4.16}
-set size(XMB)  {w 14 l 14}
-set size(XMA)  {w 5 l 5}
+set size(XMB)  {w 12.5 l 12.5}
+set size(XMA)  {w 6.5 l 6.5}
+set size(XCG)  {w 24 l 10.67}
+set size(XRGU) {w 0.35 l 20.6}
+set size(XRGD1) {w 0.35 l 42.6}
+set size(XRGD2) {w 0.35 l 42.6}
 
 # Spacing and strap sizes (um)
 # The kit carries no current-density rule; the straps use the aluminium
@@ -58,6 +62,11 @@ proc via_stack {vias x1 y1 x2 y2} {
 # Place one kit device centred at (x, y) and keep its drawn sizes
 proc device {name kind x y args} {
     global size geom
+    set orient 0
+    if {[dict exists $args orient]} {
+        set orient [dict get $args orient]
+        dict unset args orient
+    }
     set params $size($name)
     if {$kind in {nfet_01v8 pfet_01v8}} {
         dict set params w [expr {[dict get $params w] / double([dict get $params nf])}]
@@ -66,7 +75,7 @@ proc device {name kind x y args} {
     puts "placing $name ($kind) at $x $y"
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$params]
     load jabifa_switch
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
     identify $name
     set geom($name) [dict merge $params [dict create x $x y $y kind $kind]]
 }
@@ -130,6 +139,26 @@ proc mim_top {name} {
                  [expr {[g $name x] + $w / 2.0 - 0.925}] [expr {[g $name y] + $l / 2.0 - 0.195}]]
 }
 
+# Pads of a lying 0.35 um resistor: met1 0.25 um tall, from hl + 0.025 to hl + 2.13 off its centre
+proc res_half_length {name} {
+    global size
+    return [expr {([dict get $size($name) l] - 0.16) / 2.0 + 2.99}]
+}
+proc res_pad_offset {name fraction} {
+    global size
+    set hl [expr {([dict get $size($name) l] - 0.16) / 2.0}]
+    return [expr {$hl + 0.025 + $fraction}]
+}
+proc lying_pad {name side} {
+    set hl [expr {([g $name l] - 0.16) / 2.0}]
+    set x [g $name x]
+    set y [g $name y]
+    if {$side eq "right"} {
+        return [list [expr {$x + $hl + 0.025}] [expr {$y - 0.125}] [expr {$x + $hl + 2.13}] [expr {$y + 0.125}]]
+    }
+    return [list [expr {$x - $hl - 2.13}] [expr {$y - 0.125}] [expr {$x - $hl - 0.025}] [expr {$y + 0.125}]]
+}
+
 # Vias from the even (source) or odd (drain) strips up to metal2, between y offsets
 proc strip_vias {name parity y1 y2} {
     set y [g $name y]
@@ -180,7 +209,16 @@ set y_ra [expr {$y_low + [res_half_height XRA]}]
 set y_pa [expr {$y_ra + [res_half_height XRA] + $gap + [guard_y XPA pfet_01v8]}]
 set y_bal [expr {$y_c + [guard_y XCA nfet_01v8] + $gap + [res_half_height XBAL]}]
 set y_d [expr {max($y_bal + [res_half_height XBAL], $y_pa + [guard_y XPA pfet_01v8], $y_pb + [guard_y XPB pfet_01v8]) + 0.5}]
-set y_top [expr {$y_d + $bus_height}]
+set y_bus_top [expr {$y_d + $bus_height}]
+
+# Rows above the D bus: clamp_gate bar, XCG with XRGU beside it, then XRGD1 and XRGD2
+set y_bar [expr {$y_bus_top + 0.4}]
+set y_bar_top [expr {$y_bar + 0.8}]
+# capm.11 keeps the MIM 2.68 um from the unrelated metal3 of the D bus
+set y_cg [expr {$y_bus_top - 0.04 + 2.7 + [dict get $size(XCG) l] / 2.0}]
+set y_rd1 [expr {$y_cg + [dict get $size(XCG) l] / 2.0 + 0.2 + 0.6 + 1.005}]
+set y_rd2 [expr {$y_rd1 + 2.01 + 0.5}]
+set y_top [expr {$y_rd2 + 1.005 + 0.5}]
 
 # Place the segment B stack, each switch under its own cascode
 device XSB nfet_01v8 $x_b $y_s viagb 100
@@ -201,16 +239,34 @@ device XPA pfet_01v8 $x_pa $y_pa viagb 100
 set y_mb [expr {-[dict get $size(XMB) l] / 2.0 - 0.2}]
 set y_ma [expr {-[dict get $size(XMA) l] / 2.0 - 0.2}]
 device XMB cap_mim_m3_1 [expr {$x_gcb + $net_spine + 0.925 - [dict get $size(XMB) w] / 2.0}] $y_mb
-device XMA cap_mim_m3_1 [expr {$x_gca + $net_spine + 0.925 - [dict get $size(XMA) w] / 2.0}] $y_ma
+# Keep XMA's top plate clear of the VCAS port strip on metal4
+set x_ma [expr {max($x_gca + $net_spine + 0.925 - [dict get $size(XMA) w] / 2.0,
+                    $x_vcas + $net_spine + 0.4 + 0.535 + [dict get $size(XMA) w] / 2.0)}]
+device XMA cap_mim_m3_1 $x_ma $y_ma
+
+# Join XMA's bottom plate strip to segment A's VSS strap, which would otherwise sit too close on metal4
+set x_strip [expr {$x_ma + [dict get $size(XMA) w] / 2.0 + 0.51}]
+rect metal4 $x_strip [expr {$y_ma + [dict get $size(XMA) l] / 2.0 - 1.0}] [expr {$x_strip + 0.4}] 0.6
 set y_bottom [expr {min(2 * $y_mb, 2 * $y_ma)}]
+
+# Place the clamp gate coupling MIM above segment B, and the clamp gate divider lying along the D bus
+set x_cg [expr {2.5 + [dict get $size(XCG) w] / 2.0 + 0.93}]
+device XCG cap_mim_m3_1 $x_cg $y_cg
+set x_tab [expr {$x_cg + [dict get $size(XCG) w] / 2.0 + 0.93}]
+set x_ru [expr {$x_vcas + $net_spine / 2.0 - [res_pad_offset XRGU 1.08]}]
+set x_ru [expr {max($x_ru, $x_tab + 1.6 + 0.4 + [res_half_length XRGU])}]
+device XRGU res_high_po_0p35 $x_ru $y_cg orient 90
+set x_rd [expr {2.4 + [res_half_length XRGD1]}]
+device XRGD1 res_high_po_0p35 $x_rd $y_rd1 orient 90
+device XRGD2 res_high_po_0p35 $x_rd $y_rd2 orient 90
 
 puts "outline: x 0 to $x_right, y $y_bottom to $y_top"
 
 # Draw the VSS and D buses
 rect metal2 0.5 0 [expr {$x_right - 0.5}] $bus_height
 via_area via2 0.6 0.1 [expr {$x_right - 0.6}] [expr {$bus_height - 0.1}]
-rect metal2 0.5 $y_d [expr {$x_right - 0.5}] $y_top
-via_area via2 0.6 [expr {$y_d + 0.1}] [expr {$x_right - 0.6}] [expr {$y_top - 0.1}]
+rect metal2 0.5 $y_d [expr {$x_right - 0.5}] $y_bus_top
+via_area via2 0.6 [expr {$y_d + 0.1}] [expr {$x_right - 0.6}] [expr {$y_bus_top - 0.1}]
 
 # Strap the switches: sources down to VSS, drains up to the stack middle
 set hw [expr {$row_w / 2.0}]
@@ -274,7 +330,7 @@ set top_gca [expr {max($y_c + $hi, $y_pa - [finger_width XPA] / 2.0 + 1.0)}]
 via_area via1 [expr {$x_gcb + 0.06}] [expr {$y_low + 0.06}] [expr {$x_gcb + $net_spine - 0.06}] [expr {$top_gcb - 0.06}]
 via_area via1 [expr {$x_gca + 0.06}] [expr {$y_low + 0.06}] [expr {$x_gca + $net_spine - 0.06}] [expr {$top_gca - 0.06}]
 
-# Clamp B: drains to gcb below, sources to VCAS above, gate to D, body to its resistor
+# Clamp B: drains to gcb below, sources to VCAS above, gate up to clamp_gate, body to its resistor
 set hpb [expr {[finger_width XPB] / 2.0}]
 strip_vias XPB 1 [expr {-$hpb + 0.03}] -0.2
 strip_vias XPB 0 0.2 [expr {$hpb - 0.03}]
@@ -282,8 +338,7 @@ rect metal2 $x_gcb [expr {$y_pb - $hpb}] [expr {$x_pb + [half_fingers XPB] + 0.2
 rect metal2 [expr {$x_pb - [half_fingers XPB] - 0.2}] [expr {$y_pb + 0.14}] [expr {$x_vcas + $net_spine}] [expr {$y_pb + $hpb}]
 gate_bars XPB $x_gpb
 lassign [pad_rows XPB pfet_01v8] plo phi
-rect metal1 $x_gpb [expr {$y_pb - $phi}] [expr {$x_gpb + 0.5}] [expr {$y_d + 0.6}]
-via_area via1 [expr {$x_gpb + 0.06}] [expr {$y_d + 0.1}] [expr {$x_gpb + 0.44}] [expr {$y_d + 0.54}]
+rect metal1 $x_gpb [expr {$y_pb - $phi}] [expr {$x_gpb + 0.5}] $y_bar_top
 lassign [res_pad XRB top] rx1 ry1 rx2 ry2
 set body_y [expr {$y_pb - [guard_y XPB pfet_01v8] + 0.235}]
 rect metal1 [expr {$x_pb - 0.5}] $ry2 [expr {$x_pb + 0.5}] $body_y
@@ -294,7 +349,7 @@ lassign [res_pad XRB bottom] rx1 ry1 rx2 ry2
 via_area via1 [expr {$rx1 + 0.2}] [expr {$ry1 + 0.2}] [expr {$rx2 - 0.2}] [expr {$ry2 - 0.2}]
 rect metal2 $rx1 $ry1 [expr {$x_vcas + $net_spine}] $ry2
 
-# Clamp A: drain to gca below, source to VCAS above, gate to the ballast foot, body to its resistor
+# Clamp A: drain to gca below, source to VCAS above, gate up to clamp_gate, body to its resistor
 set hpa [expr {[finger_width XPA] / 2.0}]
 strip_vias XPA 1 [expr {-$hpa + 0.03}] -0.2
 strip_vias XPA 0 0.2 [expr {$hpa - 0.03}]
@@ -303,8 +358,7 @@ rect metal2 [expr {$x_pa - 0.4}] [expr {$y_pa - $hpa}] [expr {$x_pa + 0.4}] [exp
 rect metal2 $x_vcas [expr {$y_pa + 0.14}] [expr {$x_pa + 0.4}] [expr {$y_pa + $hpa}]
 gate_bars XPA [expr {$x_gpa + 0.5}]
 lassign [pad_rows XPA pfet_01v8] plo phi
-rect metal1 $x_gpa [expr {$y_pa - $phi}] [expr {$x_gpa + 0.5}] [expr {$y_pa + $phi}]
-rect metal1 $x_gpa [expr {$py1 + 0.3}] $px1 [expr {$py2 - 0.3}]
+rect metal1 $x_gpa [expr {$y_pa - $phi}] [expr {$x_gpa + 0.5}] $y_bar_top
 lassign [res_pad XRA top] rx1 ry1 rx2 ry2
 set body_y [expr {$y_pa - [guard_y XPA pfet_01v8] + 0.235}]
 rect metal1 [expr {$x_pa - 0.5}] $ry2 [expr {$x_pa + 0.5}] $body_y
@@ -328,8 +382,42 @@ foreach {mim x_spine} [list XMB $x_gcb XMA $x_gca] {
     rect metal4 $x_spine $my2 [expr {$x_spine + $net_spine}] [expr {$y_low + 1.0}]
 }
 
+# Clamp gate bar above the D bus, from the divider to clamp A's gate
+rect metal1 2.9 $y_bar [expr {$x_gpa + 0.5}] $y_bar_top
+
+# XCG: top plate down onto the D bus, bottom plate out to a tab and down to the bar
+set cw [dict get $size(XCG) w]
+set cl [dict get $size(XCG) l]
+set cy1 [expr {$y_cg - $cl / 2.0 - 0.2}]
+rect metal4 [expr {$x_cg - $cw / 2.0}] [expr {$y_d + 0.2}] [expr {$x_cg + $cw / 2.0 - 1.5}] [expr {$cy1 + 2.0}]
+via_area via3 [expr {$x_cg - $cw / 2.0 + 0.2}] [expr {$y_d + 0.4}] [expr {$x_cg + $cw / 2.0 - 1.7}] [expr {$y_bus_top - 0.4}]
+rect metal3 [expr {$x_tab - 0.1}] $cy1 [expr {$x_tab + 1.6}] [expr {$cy1 + 1.5}]
+via_stack {via1 via2} [expr {$x_tab + 0.3}] [expr {$cy1 + 0.3}] [expr {$x_tab + 1.2}] [expr {$cy1 + 1.1}]
+rect metal1 [expr {$x_tab + 0.2}] $y_bar [expr {$x_tab + 1.3}] [expr {$cy1 + 1.2}]
+
+# XRGU: VCAS end onto a stack up to a metal4 VCAS spine, clamp_gate end down to the bar
+lassign [lying_pad XRGU right] ux1 uy1 ux2 uy2
+rect metal1 $ux1 [expr {$y_cg - 0.45}] [expr {$x_vcas + $net_spine}] [expr {$y_cg + 0.45}]
+via_stack {via1 via2 via3} [expr {$x_vcas + 0.1}] [expr {$y_cg - 0.35}] [expr {$x_vcas + $net_spine - 0.1}] [expr {$y_cg + 0.35}]
+rect metal4 $x_vcas [expr {$y_low + 0.2}] [expr {$x_vcas + $net_spine}] [expr {$y_cg + 0.45}]
+lassign [lying_pad XRGU left] ux1 uy1 ux2 uy2
+rect metal1 $ux1 $y_bar [expr {$ux1 + 1.0}] $uy2
+
+# XRGD1: clamp_gate end down to the bar, far end up to XRGD2
+lassign [lying_pad XRGD1 left] dx1 dy1 dx2 dy2
+rect metal1 $dx1 $y_bar [expr {$dx1 + 1.0}] $dy2
+lassign [lying_pad XRGD1 right] dx1 dy1 dx2 dy2
+rect metal1 [expr {$dx2 - 1.0}] $dy1 $dx2 [expr {$y_rd2 + 0.125}]
+
+# XRGD2: far end to a metal4 VSS spine up the left edge of the cell
+lassign [lying_pad XRGD2 left] dx1 dy1 dx2 dy2
+rect metal1 0.5 [expr {$y_rd2 - 0.4}] $dx2 [expr {$y_rd2 + 0.4}]
+via_stack {via1 via2 via3} 0.6 [expr {$y_rd2 - 0.3}] 1.9 [expr {$y_rd2 + 0.3}]
+via_area via3 0.6 0.3 1.9 [expr {$bus_height - 0.3}]
+rect metal4 0.5 0.2 2.0 [expr {$y_rd2 + 0.4}]
+
 # Label the ports
-port_label D metal3 0.5 $y_d [expr {$x_right - 0.5}] $y_top 1
+port_label D metal3 0.5 $y_d [expr {$x_right - 0.5}] $y_bus_top 1
 port_label GA metal1 $x_ga $y_bottom [expr {$x_ga + $gate_spine}] [expr {$y_bottom + 1.0}] 2
 port_label GB metal1 $x_gb $y_bottom [expr {$x_gb + $gate_spine}] [expr {$y_bottom + 1.0}] 3
 port_label VCAS metal4 $x_vcas $y_bottom [expr {$x_vcas + $net_spine}] [expr {$y_bottom + 1.0}] 4
@@ -342,6 +430,9 @@ foreach {net x y} [list sb $x_b [expr {($y_s + $y_c) / 2.0}] sa $x_a [expr {($y_
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $net FreeSans 0.3 0 0 0 c metal2
 }
+
+box [format %.3fum 20] [format %.3fum [expr {$y_bar + 0.4}]] [format %.3fum 20] [format %.3fum [expr {$y_bar + 0.4}]]
+label clamp_gate FreeSans 0.3 0 0 0 c metal1
 
 # Check and write
 select top cell

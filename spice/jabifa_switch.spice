@@ -42,14 +42,7 @@ XPA gca clamp_gate VCAS gca sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2
 XMA gca VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 85 fF, so the gate rises less than B's and switch A stays under 1.8 V at ff_cold 1.65 V
 XRA VCAS gca VSS sky130_fd_pr__res_high_po w=1.41 l=5.3 $ about 1.5 kohm, under 1 ns with the smaller gate
 
-* wire and well loads
-CWD D VSS 40f $ drain bus
-CWSB sb VSS 15f $ B stack middle
-CWSA sa VSS 5f $ A stack middle
-CWGB gcb VSS 10f $ B cascode gate
-CWGA gca VSS 5f $ A cascode gate
-CNWB gcb VSS 15f $ n-well of XPB
-CNWA gca VSS 5f $ n-well of XPA
-CWCG clamp_gate VSS 5f $ clamp gate
+* The drawn switch (layout/jabifa_switch.tcl) replaces the estimated wire and
+* well loads, so this schematic carries none and matches the layout in LVS.
 
 .ends jabifa_switch
