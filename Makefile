@@ -13,8 +13,14 @@ LAYOUT_DIR := build/layout
 # 0.7 dB below it at ss_hot, so the model's middle is set that much higher.
 LOW_RANGE_DBM := -3.3
 
-# The transistor high range comes out about 0.7 dB below the stage model at tt.
-HIGH_RANGE_DBM := 9.5
+# The transistor high range comes out about 0.4 dB below the stage model at tt.
+# The target holds the total supply at tt under 28 mW with the driver's 8 mW.
+HIGH_RANGE_DBM := 9.1
+
+# The network cancels this fraction of the switch's swing capacitance at f0. In
+# transistor runs at tt and ss_cold over fractions of 0.5 to 1.5, the drain
+# efficiency peaked near 0.7, where the drain falls before the switch turns on.
+SWING_FRACTION := 0.7
 
 # one thread for every numerical library, as for ngspice
 export OPENBLAS_NUM_THREADS := 1
@@ -63,7 +69,7 @@ build/tune/drain_extracted.log: benches/switch_drain.sp build/extracted/jabifa_s
 
 tune: build/tune/switch_op.log build/tune/drain_schematic.log build/tune/drain_extracted.log
 	$(PYTHON) -m jabifa.tuning build/tune/switch_op.log --drain build/tune/drain_schematic.log build/tune/drain_extracted.log \
-	  --target $(HIGH_RANGE_DBM) --low $(LOW_RANGE_DBM) --netlist spice/jabifa_network.spice
+	  --target $(HIGH_RANGE_DBM) --low $(LOW_RANGE_DBM) --swing-fraction $(SWING_FRACTION) --netlist spice/jabifa_network.spice
 
 # switch stage layout
 

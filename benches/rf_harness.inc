@@ -36,7 +36,7 @@ vsupply_level supply_level 0 {vdd}
 .save v(rfout) v(supply) i(vvpa) i(vvdd) v(rfin) i(vrf)
 .save v(xdut.d) v(xdut.xswitch.sb) v(xdut.xswitch.sa) v(xdut.xswitch.da)
 .save v(xdut.xswitch.gcb) v(xdut.xswitch.gca) v(xdut.ga) v(xdut.gb) v(xdut.vcas)
-.save v(xdut.xswitch.clamp_gate)
+.save v(xdut.xswitch.clamp_gate) v(vdd)
 .save v(period_node) v(stop_node) v(end_node) v(supply_level)
 
 .tran {period/64} {end_time} 0 2p
@@ -91,5 +91,13 @@ meas tran gb_tail max v(xdut.gb) from=$&released to=$&end_time
 let gate_tail_v = ga_tail + (gb_tail - ga_tail) * (gb_tail gt ga_tail)
 
 print vds_switch_v vds_cascode_v vgs_cascode_min_v gate_tail_v clamp_oxide_v
+
+* driver stress: highest GA, GB or driver supply over the whole run, carrier start and stop included
+meas tran ga_peak max v(xdut.ga)
+meas tran gb_peak max v(xdut.gb)
+meas tran vdd_peak max v(vdd)
+let gate_peak = ga_peak + (gb_peak - ga_peak) * (gb_peak gt ga_peak)
+let driver_peak_v = gate_peak + (vdd_peak - gate_peak) * (vdd_peak gt gate_peak)
+print driver_peak_v
 rusage all
 .endc

@@ -346,6 +346,13 @@ def evaluate(network, stage, c_out, vpa, mim=1.0, spread=1.0, resistor=1.0, high
     return harmonic_balance(network.scaled(mim), moved, c_out * spread, vpa, high_range, c_swing * spread)
 
 
+def total_loss_db(network, stage, c_out, c_swing, vpa=1.5):
+    """Loss at f0 from the drain to the antenna, with the choke's DC drop taken off the supply."""
+    nominal = evaluate(network, stage, c_out, vpa, c_swing=c_swing)
+    drop = nominal.supply_mw / vpa / 1e3 * coil_resistance(network.l_choke)
+    return network.loss_db(c_swing) - 10 * math.log10(1 - drop / vpa)
+
+
 def worst_corners(network, stage, c_out, c_swing, vpa=1.5):
     """Worst harmonic in dBc and worst drain peak over VPA, both ranges, MIMs at +-12 % and C_out at +-15 %."""
     results = [evaluate(network, stage, c_out, vpa, mim, spread, high_range=high, c_swing=c_swing)
@@ -353,10 +360,13 @@ def worst_corners(network, stage, c_out, c_swing, vpa=1.5):
     return max(max(result.h2_dbc, result.h3_dbc) for result in results), max(result.peak_drain_v for result in results) / vpa
 
 
-def design(point, target_dbm, low_target_dbm, vpa=1.5):
-    """Choose choke, tank, R_D and R_bal; return the network, the stage, the drain resistance and both capacitances."""
+def design(point, target_dbm, low_target_dbm, vpa=1.5, swing_fraction=1.0):
+    """Choose choke, tank, R_D and R_bal; return the network, the stage, the drain resistance and both capacitances.
+
+    The network cancels swing_fraction of the swing capacitance at f0.
+    """
     c_out = stage_output_capacitance(point)
-    c_swing = point["c_swing"]
+    c_swing = point["c_swing"] * _finite_positive("swing fraction", swing_fraction)
     stage = Stage(point["ron_b"], point["ron_a"], point["rbal"])
     best = None
     for l_choke in np.arange(3e-9, 10.01e-9, 0.5e-9):
@@ -370,7 +380,7 @@ def design(point, target_dbm, low_target_dbm, vpa=1.5):
             except ValueError:
                 continue
             harmonic, peak = worst_corners(network, stage, c_out, c_swing, vpa)
-            score = network.loss_db(c_swing) + max(0, harmonic + 30) + 10 * max(0, peak - PEAK_RATIO)
+            score = total_loss_db(network, stage, c_out, c_swing, vpa) + max(0, harmonic + 30) + 10 * max(0, peak - PEAK_RATIO)
             if best is None or score < best[0]:
                 best = (score, network, r_drain)
     if best is None:
@@ -406,7 +416,7 @@ def report(network, stage, r_drain, c_out, c_swing, vpa=1.5):
     harmonic, peak = worst_corners(network, stage, c_out, c_swing, vpa)
     print(f"loss_f0_db = {network.loss_db(c_swing):.3f}")
     print(f"choke_drop_v = {drop:.4f}")
-    print(f"loss_with_dc_drop_db = {network.loss_db(c_swing) - 10 * math.log10(1 - drop / vpa):.3f}")
+    print(f"loss_with_dc_drop_db = {total_loss_db(network, stage, c_out, c_swing, vpa):.3f}")
     print(f"worst_harmonic_dbc = {harmonic:.2f}")
     print(f"worst_peak_over_vpa = {peak:.3f}   bound {PEAK_RATIO}")
     print("passive corners: range vpa mim c_out res | pout_dbm h2_dbc h3_dbc drain_eff_pct supply_mw peak_drain_v peak/vpa")
@@ -499,6 +509,8 @@ def main(argv=None):
                         help="logs of the switch drain-term run on the schematic and on the extracted layout")
     parser.add_argument("--target", type=float, default=9.0, help="high-range output power at tt, dBm")
     parser.add_argument("--low", type=float, default=-4.0, help="middle of the low-range corner spread, dBm")
+    parser.add_argument("--swing-fraction", type=float, default=1.0,
+                        help="fraction of the swing capacitance that the network cancels at f0")
     parser.add_argument("--netlist", help="write the network subcircuit to this file")
     arguments = parser.parse_args(argv)
     try:
@@ -506,7 +518,8 @@ def main(argv=None):
         point = fold_back(read_operating_point(arguments.operating_point),
                           *(read_operating_point(path, DRAIN_TERMS) for path in arguments.drain))
         print(f"drain wiring from the layout: {point['cwire_d'] * 1e15:.1f} fF")
-        network, stage, r_drain, c_out, c_swing = design(point, arguments.target, arguments.low)
+        network, stage, r_drain, c_out, c_swing = design(point, arguments.target, arguments.low,
+                                                         swing_fraction=arguments.swing_fraction)
     except ValueError as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
@@ -515,7 +528,7 @@ def main(argv=None):
     if arguments.netlist:
         with open(arguments.netlist, "w") as handle:
             command = (f"python3 -m jabifa.tuning {arguments.operating_point} --drain {' '.join(arguments.drain)} "
-                       f"--target {arguments.target:g} --low {arguments.low:g} --netlist")
+                       f"--target {arguments.target:g} --low {arguments.low:g} --swing-fraction {arguments.swing_fraction:g} --netlist")
             handle.write(netlist(network, stage, r_drain, c_out, command=command, c_swing=c_swing))
         print(f"wrote {arguments.netlist}")
     return 0

@@ -15,7 +15,7 @@ XCB D gcb sb VSS sky130_fd_pr__nfet_01v8 w=450 l=0.15 nf=90 ad=65.25 as=66.7 pd=
 * The PMOS clamps the gate to VCAS while the stack conducts, so the gate only
 * rises above VCAS in the off half.
 XPB gcb clamp_gate VCAS gcb sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ restores the gate within 0.1 ns of the drain falling
-XMB gcb VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.31 pF, so the gate rises far enough in the off half that the cascode's carrier-start peak stays under its switch's
+XMB gcb VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, so that with VCAS at the supply the gate rises only as far as splits the drain peak evenly (1.90 V on the switch, 1.87 V on the cascode at ff_cold 1.65 V)
 XRB VCAS gcb VSS sky130_fd_pr__res_high_po w=5 l=6.4 $ about 500 ohm, gate time constant under 1 ns
 
 * clamp gate drive
@@ -39,7 +39,7 @@ XCA da gca sa VSS sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=14.5 pd=
 
 * segment A cascode gate
 XPA gca clamp_gate VCAS gca sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ B clamp scaled by the cascode width
-XMA gca VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 85 fF, so the gate rises less than B's and switch A stays under 1.8 V at ff_cold 1.65 V
+XMA gca VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 85 fF; a larger one moves the drain peak onto A's cascode at its turn-on edge
 XRA VCAS gca VSS sky130_fd_pr__res_high_po w=1.41 l=5.3 $ about 1.5 kohm, under 1 ns with the smaller gate
 
 * The drawn switch (layout/jabifa_switch.tcl) replaces the estimated wire and
