@@ -15,7 +15,7 @@ LOW_RANGE_DBM := -3.3
 
 # The transistor high range comes out about 0.4 dB below the stage model at tt.
 # The target holds the total supply at tt under 28 mW with the driver's 8 mW.
-HIGH_RANGE_DBM := 9.1
+HIGH_RANGE_DBM := 9.4
 
 # The network cancels this fraction of the switch's swing capacitance at f0. In
 # transistor runs at tt and ss_cold over fractions of 0.5 to 1.5, the drain

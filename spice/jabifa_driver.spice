@@ -66,7 +66,7 @@ XNWB WB ZB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.15 nf=1 ad=1.62 as=1.62
 XPVB NB WB VDDI VDDI sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=12 ad=10.1 as=10.1 pd=73.1 ps=73.1 $ fan-out 2.5 into the output stage
 XNVB NB WB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=2 ad=2.83 as=2.83 pd=20.4 ps=20.4 $ 5:1, pairs with the output stage
 XPB GB NB VDDI VDDI sky130_fd_pr__pfet_01v8 w=155 l=0.15 nf=31 ad=23.2 as=23.2 pd=169 ps=169 $ 20-80 % rise into GB near 85 ps at ss_cold, so GB settles at the top of each pulse there
-XNB GB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=41 l=0.15 nf=4 ad=7.43 as=7.43 pd=52.7 ps=52.7 $ 3.8:1, holds GB's duty cycle near 50 % at tt for the drain efficiency
+XNB GB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=4 ad=9.06 as=9.06 pd=63.95 ps=63.95 $ 3.1:1, ends GB early enough that the drain falls before the next turn-on, for the drain efficiency and the stack at ff_cold 1.65 V
 
 * segment A chain
 XPZA ZA Y VDDI VDDI sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ small, so Y carries little more than chain B
