@@ -23,8 +23,8 @@ XCIN RFIN IN sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.59 pF, twenty times the in
 * IN sits below the replica's trip point by the drop of XSINK's current in
 * XRFB (about 130 mV), so with no carrier X is high and both gates rest low.
 * X does not feed its own bias, so IN does not move when the carrier stops.
-XP1R R R VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ half of XP1
-XN1R R R FOOT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of XN1, on the same footer
+XP1R R R VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9 $ half of XP1, large for matching
+XN1R R R FOOT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XN1, on the same footer
 XCR R VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps the carrier off R
 XRFB R IN VSS sky130_fd_pr__res_high_po w=1 l=6 $ 4.3 kohm
 XSINK IN IDRV VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 units, 30 uA
@@ -44,8 +44,8 @@ XHA GA ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 XHB GB ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small against GB's load
 
 * input inverter
-XP1 X IN VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9 $ lvt for ss_cold 1.35 V, sets the idle current
-XN1 X IN FOOT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ current set by the footer
+XP1 X IN VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4 $ lvt for ss_cold 1.35 V, sets the idle current
+XN1 X IN FOOT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ current set by the footer
 
 * second stage
 XP2 Y X VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=3.04 as=3.04 pd=21.9 ps=21.9 $ ratio of XP1, so its trip point follows the first stage
@@ -66,7 +66,7 @@ XNWB WB ZB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.15 nf=1 ad=1.62 as=1.62
 XPVB NB WB VDDI VDDI sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=12 ad=10.1 as=10.1 pd=73.1 ps=73.1 $ fan-out 2.5 into the output stage
 XNVB NB WB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=2 ad=2.83 as=2.83 pd=20.4 ps=20.4 $ 5:1, pairs with the output stage
 XPB GB NB VDDI VDDI sky130_fd_pr__pfet_01v8 w=155 l=0.15 nf=31 ad=23.2 as=23.2 pd=169 ps=169 $ 20-80 % rise into GB near 85 ps at ss_cold, so GB settles at the top of each pulse there
-XNB GB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=4 ad=9.06 as=9.06 pd=63.95 ps=63.95 $ 3.1:1, ends GB early enough that the drain falls before the next turn-on, for the drain efficiency and the stack at ff_cold 1.65 V
+XNB GB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=4 ad=7.98 as=7.98 pd=56.45 ps=56.45 $ 3.5:1, ends GB early enough that the drain falls before the next turn-on, for the drain efficiency
 
 * segment A chain
 XPZA ZA Y VDDI VDDI sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ small, so Y carries little more than chain B
