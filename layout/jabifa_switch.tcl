@@ -9,7 +9,7 @@ set size(XPB)  {w 40 l 0.15 nf 8}
 set size(XPA)  {w 9 l 0.15 nf 1}
 set size(XRB)  {w 5 l 6.4}
 set size(XRA)  {w 1.41 l 5.3}
-set size(XBAL) {w 10 l 3.61}
+set size(XBAL) {w 10 l 3.43}
 set size(XMB)  {w 14 l 14}
 set size(XMA)  {w 6.5 l 6.5}
 set size(XCG)  {w 24 l 10.67}

@@ -30,8 +30,8 @@ XRGD2 clamp_tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, 8 ns 
 
 * segment A ballast
 * R_bal = 345.8/(w+0.156) + 325*(l+0.247)/w ohm at tt (w and l in um),
-* so 159 ohm at w = 10 gives l = 3.61.
-XBAL D da VSS sky130_fd_pr__res_high_po w=10 l=3.61 $ 159 ohm from make tune, centres the low range
+* so 153 ohm at w = 10 gives l = 3.43.
+XBAL D da VSS sky130_fd_pr__res_high_po w=10 l=3.43 $ 153 ohm, centres the low range over its corners and mismatch
 
 * segment A stack
 XSA sa GA VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ R_on,A near 15 % of the ballast, small so the ballast charges little of A in the off half
