@@ -87,5 +87,15 @@ doc/jabifa_switch_layout.png: $(LAYOUT_DIR)/jabifa_switch.gds layout/plot_layout
 
 layout-png: doc/jabifa_switch_layout.png
 
+# A crossing may miss rows, which the report records, so only a run that ends in
+# error (exit 2 or more) or lacks a point stops it.
+crossings:
+	mkdir -p build/crossings
+	status=0; $(SIGNOFF) sim benches/crossings.toml acceptance -j 4 --out build/crossings/sim \
+	  --corner ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply > build/crossings/sim.log 2>&1 \
+	  || status=$$?; \
+	$(PYTHON) -m jabifa.crossings build/crossings/sim.log build/crossings/sim/spec/table.md doc/crossings.md \
+	  --expect 24 --status $$status
+
 clean:
 	rm -rf build spec

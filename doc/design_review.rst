@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI, and "corners" marks one that is already in CI but whose rows still stand in signoff/pending until the corner work closes them. The figures are from the schematic, in CI's ``signoff run`` of this revision.
+The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). The amplifier at typical was then reviewed in one-off runs of its acceptance deck with extra nodes saved (8 to 11), and the changed plan, with the damped driver supply, the new clamp drive and the drawn switch, got one more review by hand calculation and single-device runs (R1 to R8). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI. Figures marked CI come from CI's ``signoff run`` of this revision, with the switch extracted from its layout and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,63 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - Blocks the vds rows during power-up
      - With IDRV at zero the input inverter's output is high and both gates stay low (checked at 1.65 V at all five corners, driver alone). A hold keeps the input low for about 100 ns after the bias starts, while the trip point and the input bias settle. The startup bench holds both drain-source peaks to 2.0 V during both ramps.
      - Now: startup_vds_switch and startup_vds_cascode (1.66 V or lower), and startup_gates_low (0.20 V or lower at four corners). Still open and listed: at ff_hot the gates follow a supply of 0.30 V to 0.42 V up to 0.40 V in the 10 us ramp.
+   * - 8
+     - The driver's supply rings. Over the settled cycles VDD at the driver swings 1.41 V to 1.96 V at tt 1.65 V and 1.39 V to 2.01 V at ff_cold 1.65 V, GA and GB reach 1.99 V, and the chain keeps its pulses at ss_hot 1.35 V only with the ringing.
+     - Device stress, and the corners rest on the ringing
+     - The driver runs from VDDI behind 5.9 ohm with a 20 pF MIM (Q 1.2 with the 1 nH feed), and its chain was rebuilt with paired stages that keep their pulses at ss 1.35 V. The input stage and replica stay at full size, which the mismatch run at ss_cold needs.
+     - Now: project row driver_peak (GA, GB and VDD at 1.65 V, every corner, both ranges). Listed: the driver and bias draw 8.3 mW at tt against the plan's 7.3 mW.
+   * - 9
+     - The stack has no headroom at ff_cold 1.65 V. D peaks at 3.80 V in every settled cycle, on its second hump, and cascode A reaches 2.30 V at the switch's turn-on edge, when sa falls while da is still high.
+     - Blocks vds_cascode_high
+     - The network cancels a large-signal swing capacitance at f0 (0.7 of it), so the drain falls before the turn-on edge, and the tuning bounds the drain peak over VPA at the passive corners. The cascode gate MIMs were re-balanced for the steadier VCAS.
+     - Now: vds rows at both supply ends, every corner. Listed: the 1.9 V aim on the schematic, missed at ss_cold and ff_cold 1.65 V.
+   * - 10
+     - The clamp PMOS oxide is overstressed. With the gate on D and the source on VCAS the oxide sees D - VCAS, 2.09 V at ff_cold 1.65 V even after the retune, because VCAS dips to 1.54 V at the drain peak.
+     - Device stress that no row saw
+     - The clamps' gates follow the drain through a 0.52 pF MIM onto a node biased at 0.8 VCAS, which keeps their turn-on at ss_cold 1.35 V and takes about 0.3 V off the high excursion. Gating them from the stack's middle nodes was tried and raised cascode B to 2.09 V.
+     - Now: project row clamp_oxide (the clamp gate against VCAS and each cascode gate, both ranges, both supply ends, every corner).
+   * - 11
+     - The low range has 0.05 dB to spare. In the mismatch run at ss_hot the lowest sample gives -6.95 dBm, and the corner spread is 5.9 dB of the 6 dB window.
+     - Blocks mc_pout_low at the next change
+     - GA's duty cycle now sits near 50 %, where the fundamental is flat in it, and the ballast (153 ohm) centres the window over the corners and the mismatch run. The spread fell to 5.2 dB, most of it the supply and the ballast's corners.
+     - Now: pout_low at every corner, mc_pout_low at ss_hot and ff_cold. Listed: about 0.2 dB at each end against the 0.5 dB aim.
+   * - R1
+     - Segment B's stack on-resistance misses 8 ohm at ss_hot 1.35 V. With both gates at 1.35 V the stack measures 7.88 ohm in a single-device run, and the cascode gate sits below VCAS in the conducting half.
+     - Risks pout_high at ss_hot
+     - No change. The plan's budget stands as the row ron_b on the extracted switch and is listed. A wider cascode cost drain efficiency, and pout_high holds at ss_hot.
+     - Now: ron_b on the extracted switch (signoff/jabifa_switch.toml), listed.
+   * - R2
+     - The drain-peak bound of 2.25 VPA lets D reach 3.71 V at 1.65 V, and with the clamp releasing the cascode gate only once D passes about 0.8 V the cascode could see 2.16 V to 2.36 V at ss_cold 1.65 V.
+     - Risks the vds rows
+     - No network of the grid reaches 2.1 VPA at every passive corner. The transistor runs decide: at ss_cold 1.65 V the cascode peaks at 1.95 V.
+     - Now: vds rows at both supply ends, every corner.
+   * - R3
+     - The cascodes' body is VSS, so their drain-body junction sees the drain peak (3.0 V to 3.9 V at 1.65 V) and their gate-body up to 2.7 V.
+     - Breaks the rule of 2.0 V across any two terminals, although the junction itself breaks down far higher
+     - Not drawn. An isolated p-well in deep n-well with the body on the source would hold it, at the cost of that well's capacitance in C_out.
+     - Listed as cascode_body.
+   * - R4
+     - The plan's R_D of 65 ohm to 80 ohm would put the total supply at tt over 28 mW.
+     - Blocks supply_power_high if followed
+     - The tuning sets R_D from its power target (100 ohm).
+     - Now: supply_power_high at tt.
+   * - R5
+     - With IN 130 mV below the trip point and a 0.63 V swing, the input inverter is high for at most 43 % of the period, so the duty cycle of 50 +- 5 % looks out of reach.
+     - Risks the driver budget
+     - No change. The chain restores it: in one-off runs GA is high for 46.6 % to 52.0 % and GB for 45.5 % to 51.6 % of the period over the corners.
+     - One-off runs of the acceptance deck, recorded in doc/design_notes.md.
+   * - R6
+     - If the hold pulled the input inverter's output low while IN is held low, the two would fight during the hold and GA would glitch at its release.
+     - Contention at power-up
+     - No change. Y is the second stage's output, which is low while IN is held low, so the hold agrees with it.
+     - Now: startup rows in both ramps.
+   * - R7
+     - The input bias settles with a time constant of at least 2.5 ns, to 1 % in about 12 ns, against the plan's 4 ns.
+     - The budget is missed, with no function lost behind the 100 ns hold
+     - No change. Listed under driver_budget.
+     - Startup rows; listed.
+   * - R8
+     - The extracted switch has 198 transistors, one a finger, which adds about 20 s to a 100-cycle run, and the mismatch row that the specification asks of the schematic with wire loads runs on the extraction.
+     - Risks the 60 s and 35 s limits
+     - No change. The runs stay inside both limits, and the mismatch run on the extracted switch carries the drawn parasitics in place of the estimated wire loads, which the schematic no longer has.
+     - Now: CI prints each bench's CPU time, extracted and on the schematic.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each note records a failure met while designing JABIFA, its cause and its fix. Every figure is from the schematic. Figures of the current design come from CI's `signoff run` of this revision. Figures of trial circuits that were not kept come from one-off runs of the project's acceptance and startup decks on those circuits, and from a stage bench with ideal gate drive where a note says so. The network figures come from `make tune`.
+Each note records a failure met while designing JABIFA, its cause and its fix. Figures of the current design come from CI's `signoff run` of this revision, with the switch extracted from its layout and the other blocks as schematics. Figures of trial circuits that were not kept come from one-off `signoff sim` runs of the project's acceptance, mismatch and startup decks on those circuits, on the schematic before the switch was drawn and on the extracted switch after, and from a stage bench with ideal gate drive where a note says so. The network figures come from `make tune`.
 
 ## Tuning and network
 
@@ -14,6 +14,12 @@ Each note records a failure met while designing JABIFA, its cause and its fix. E
 
 **The tuning chose networks with a sharply peaked drain.** Its stage model showed the drain peaking at 2.43 VPA with the MIMs 12 % low and C_out 15 % low, and the choice held only H2 and H3. The grid now also bounds the drain peak over VPA at the nine passive corners (2.25), and the high-range target of the stage model was raised to 9.5 dBm, since the transistors come out about 0.7 dB below it. No network of the grid reached 2.1 VPA at every passive corner with H2 and H3 under -30 dBc.
 
+**Cancelling the whole swing capacitance cost efficiency once the driver stopped ringing.** With the extracted switch and the decoupled driver, networks that cancel 0.5, 0.6, 0.7, 0.85, 1.0, 1.25 and 1.5 of the swing capacitance at f0 gave 38.6 %, 38.7 %, 39.1 %, 38.3 %, 40.1 %, 34.3 % and 29.3 % of drain efficiency at tt in one-off runs at a 9.5 dBm target, and 6.43, 6.42, 6.41, 6.17, 6.90 (at a different target), 5.29 and 4.57 dBm at ss_cold. Above 0.7 the drain was still on its second hump when the switch turned on. The tuning now cancels 0.7 of it (SWING_FRACTION in the Makefile).
+
+**The fold-back raised the loss.** With the drawn drain (161 fF more than the schematic at 3f0) the absorbing inductance fell, the trap's capacitive susceptance at f0 grew, and the loss rose from 1.31 dB to 1.57 dB at f0. The grid's score now includes the choke's DC drop, which is how the plan states the budget, and the choke moved off the top of the grid at some targets. The loss stays over budget and is listed.
+
+**A higher R_D raised the drain peak.** At a 9.1 dBm target (R_D 108 ohm) cascode A reached 2.10 V at ff_cold 1.65 V, against 1.96 V at 9.5 dBm (R_D 99 ohm), because the switch then drops less and the drain swings further. The total supply at tt sets the other bound, so the target is 9.4 dBm.
+
 **Network loss over budget.** With the switch's C_out at 0.30 pF the loss is 1.30 dB at f0 and 1.67 dB with the choke's DC drop, over the plan's 1.5 dB. The choke and the tank coil sit at the top of the grid (10 nH and 4 nH). This is listed in signoff/pending until the extracted drain capacitance is folded back in.
 
 ## Switch
@@ -26,7 +32,11 @@ Each note records a failure met while designing JABIFA, its cause and its fix. E
 
 **Segment A wasted power in its ballast.** A large stack in segment A charged its drain capacitance through the ballast on every cycle. Segment A was shrunk to 60 um and 90 um.
 
-**The stack exceeds 2.0 V at ff_cold 1.65 V.** The drain peaks near 4 V there just as the switches turn on. Segment B's gate MIM was cut from 0.58 pF to 0.39 pF, which brought B's switch and cascode to 1.90 V and 2.05 V, and segment A's from 98 fF to 50 fF. A's cascode still reaches 2.30 V in the turn-on transient, because its source falls before the ballast lets its drain follow. Slowing segment A moved the excess onto B, and a wider cascode A moved it onto switch A, so this is listed.
+**The stack exceeded 2.0 V at ff_cold 1.65 V.** The drain peaked near 3.8 V there just as the switches turned on, and cascode A reached 2.30 V in the turn-on transient, because its source fell before the ballast let its drain follow. Cutting segment B's gate MIM from 0.58 pF to 0.39 pF and segment A's from 98 fF to 50 fF, slowing segment A and widening cascode A each moved the excess onto another device. The cure was the drain waveform: with the swing capacitance cancelled the drain falls before the turn-on edge, and cascode A fell to 1.84 V.
+
+**The decoupled driver moved the stack's split.** Once the driver stopped ringing its supply, VCAS no longer dipped with it (1.67 V mean at ff_cold against 1.61 V), the cascode gates rode higher, and switch B took 1.99 V at ff_cold 1.65 V while its cascode took 1.55 V. Segment B's gate MIM went back to 0.39 pF, which gave 1.90 V and 1.87 V. Larger MIMs for segment A moved its peak onto A's cascode at its turn-on edge (2.01 V with 0.11 pF), so A's stays at 85 fF.
+
+**VCAS sags when the carrier starts.** The clamps draw charge from VCAS in the first conducting halves, and the bias's VCAS source recovers it in several nanoseconds, so VCAS falls from 1.65 V to 1.46 V at ff_cold in the first cycles and the drain's start-up peak (3.85 V at a 9.1 dBm target) lands on the cascodes. A 40 pF VPA decoupler with 5 ohm did not lower it (3.70 V against 3.67 V). This sets the whole-run peaks at ff_cold.
 
 ## Driver
 
@@ -36,13 +46,39 @@ Each note records a failure met while designing JABIFA, its cause and its fix. E
 
 **Biasing the input from its own output pulsed the gates after the carrier stopped.** A trial that put the offset current on a feedback resistor from X left X ringing by 0.2 V for three periods after the stop, and the gates rose to 1.75 V. With the replica, X no longer feeds its own bias.
 
-**The gates turned on while the bias started.** After the 10 ns ramp the trip point fell as IDRV rose, IN lagged it by about 1.5 ns, and the gates reached 1.4 V. A power-up hold now pulls IN low until about 100 ns after the bias starts. At ff_hot in the 10 us ramp the gates still follow a supply of 0.30 V to 0.42 V up to 0.40 V, because the second stage's lvt pull-up leaks more than its pull-down conducts there, and this is listed.
+**The gates turned on while the bias started.** After the 10 ns ramp the trip point fell as IDRV rose, IN lagged it by about 1.5 ns, and the gates reached 1.4 V. A power-up hold now pulls IN low until about 100 ns after the bias starts. At ff_hot in the 10 us ramp the gates still follow a supply of 0.30 V to 0.40 V up to 0.39 V, because the second stage's lvt pull-up conducts with X only 10 mV under the supply. Five attempts are recorded: holds on Y (2 um), GA and GB gave 0.389 V, which is kept; a Y hold of 8 um gave 0.348 V and of 20 um 0.334 V, since the stages switch near 0.1 V at that supply; holds on WA and WB in place of Y gave 0.383 V; a standard pfet in the second stage gave 0.160 V but swung the duty cycle from 36 % to 68 % and stalled GB at ss. The row is listed.
 
 **The low range spread by 1.4 dB over mismatch at ss_hot.** With a quarter-size replica the trip offset between the replica and the input inverter moved segment A's duty cycle, and 12 of 40 samples fell under -7 dBm. A half-size replica brought the spread to 0.45 dB. The low range is steep in the offset, and a larger XSINK stopped segment A at ss_hot, so the offset cannot simply be raised.
 
 **Widening segment A's pulse for the low range cost the high range.** A stronger pull-down in XNZA held the low range at ss_hot over mismatch, but segment A then conducted longer through its ballast in the high range, and the drain efficiency at tt fell from 41 % to 36 % with 28.5 mW of supply, over the limit. XNZA was kept at 2.2 um, and the half-size replica holds the low range instead.
 
-**The supply rings, and the chain leans on it.** With only the bond wire and pad, the driver's edge currents ring VDD between 1.33 V and 1.71 V at tt and up to 2.0 V at ff_cold 1.65 V. A damped on-chip decoupler removed the ringing, but then the duty cycle rose at tt and the pulses collapsed at ss_hot 1.35 V, so the decoupler was not kept and the item is listed. The chain needs more margin at ss_hot before the decoupler can go in.
+**The supply rang, and the chain leaned on it.** With only the bond wire and pad, the driver's edge currents rang VDD between 1.33 V and 1.71 V at tt and up to 2.0 V at ff_cold 1.65 V, and GA and GB reached 1.99 V. A damped decoupler alone collapsed the pulses at ss_hot 1.35 V. The driver now runs from VDDI behind 5.9 ohm with 20 pF (Q 1.2 with the 1 nH feed), and the chain was rebuilt around it: from Y on every stage has a standard pull-up and an lvt pull-down at a fan-out of 1.8 to 2.5, and neighbouring stages are sized so that their skews cancel in pairs. The gates now top out at the supply, so the drain efficiency at tt fell from 41.0 % to 35.6 % with the old network, and the network was retuned.
+
+**An all-standard chain at a fan-out of 3.5 collapsed at ss 1.35 V.** The small early stages were dominated by wire and junction loads. The pull-downs are lvt and the fan-out is 2 to 2.5.
+
+**A stage's skew flips sign between ss_cold and ss_hot.** The standard pfet is weakest at ss_cold and the lvt nfet at ss_hot. Neighbouring stages are sized for equal effective fan-out, so their skews cancel.
+
+**The NAND's stack fell slowly when hot.** It spread GB's duty cycle by 11 points. Its RANGE footer is three times the width of the Y input.
+
+**A half-size input stage failed the mismatch run at ss_cold.** The input inverter and its replica had been halved to save power. In a 40-sample run at ss_cold 1.35 V the high range fell to 3.6 dBm in the worst sample, because the duty-cycle error from the input offset grew from stage to stage (52 %, 41 %, 54 %, 41 %, 49 % and 44 % at X, Y, ZB, WB, NB and GB) until GB gave runt pulses of 1.04 V. A stronger GB stage made it worse (3.1 dBm). With the input stage and replica at full size the worst sample gives 6.36 dBm.
+
+**GB's duty cycle trades the supply at tt against the slow corners.** With the GB pull-down at 34, 44, 48 and 55 um the total supply at tt was 28.26, 27.31, 27.90 and 27.52 mW in one-off runs (on two networks), and ss_hot gave 6.29 dBm at 48 um and 5.99 dBm at 55 um. A shorter GB pulse also lets the drain fall before the next turn-on. GB's pull-down is 44 um.
+
+## Layout
+
+**Vias spilled past a resistor pad.** The bottom pad's coordinates came back reversed (via.5a). The pad helper returns sorted coordinates.
+
+**A via on a finger strip broke its enclosure.** A 0.26 um via1 on a 0.23 um finger strip broke via.5a. The strips get metal1 as wide as the via, 0.03 um past each end.
+
+**The 1.41 um resistor's pad is narrower than the 5.73 um one's.** A shared pad width gave a met1.2 spacing error. The narrower value is used for both.
+
+**The top cell lost its name.** Saving the .mag under a path renamed the top cell, and signoff found no jabifa_switch in the GDS. The script writes the GDS only.
+
+**The coupling MIM sat too close to the D bus.** capm.11 keeps a MIM 2.68 um from unrelated metal3, and the first placement left 0.5 um. XCG now sits 2.7 um above the bus.
+
+**A larger MIM shorted VCAS to gca.** Growing segment A's gate MIM moved its top plate over the VCAS port strip on metal4, and LVS found VCAS on gca's devices. XMA is placed clear of the strip, and its bottom-plate strip is joined to segment A's VSS strap, which would otherwise sit 0.3 um from it (met4.5b).
+
+**The extraction is one device a finger.** Magic extracts 198 transistors, and an acceptance run takes about 37 s of CPU against about 8 s on the schematic. That is inside the 60 s limit, and a 60-cycle mismatch run inside 35 s.
 
 ## Benches
 
