@@ -22,5 +22,6 @@ let switch_b_ohm = v(xdut.sb) / v(level)
 let cascode_b_ohm = (v(d) - v(xdut.sb)) / v(level)
 let gate_b_v = v(xdut.gcb)
 print ron_b_ohm switch_b_ohm cascode_b_ohm gate_b_v
+rusage all
 .endc
 .end

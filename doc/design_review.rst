@@ -66,7 +66,7 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - The stack has no headroom at ff_cold 1.65 V. D peaks at 3.80 V in every settled cycle, on its second hump, and cascode A reaches 2.30 V at the switch's turn-on edge, when sa falls while da is still high.
      - Blocks vds_cascode_high
      - The network cancels a large-signal swing capacitance at f0 (0.7 of it), so the drain falls before the turn-on edge, and the tuning bounds the drain peak over VPA at the passive corners. The cascode gate MIMs were re-balanced for the steadier VCAS.
-     - Now: vds rows at both supply ends, every corner. Listed: the 1.9 V aim on the schematic, missed at ss_cold and ff_cold 1.65 V.
+     - Now: vds rows at both supply ends, every corner. Listed: the 1.9 V aim, missed by cascode B at ss_cold 1.65 V in the carrier's fourth cycle (1.95 V in CI).
    * - 10
      - The clamp PMOS oxide is overstressed. With the gate on D and the source on VCAS the oxide sees D - VCAS, 2.09 V at ff_cold 1.65 V even after the retune, because VCAS dips to 1.54 V at the drain peak.
      - Device stress that no row saw
@@ -75,7 +75,7 @@ The plan was reviewed before the circuits were designed, by working concrete cas
    * - 11
      - The low range has 0.05 dB to spare. In the mismatch run at ss_hot the lowest sample gives -6.95 dBm, and the corner spread is 5.9 dB of the 6 dB window.
      - Blocks mc_pout_low at the next change
-     - GA's duty cycle now sits near 50 %, where the fundamental is flat in it, and the ballast (153 ohm) centres the window over the corners and the mismatch run. The spread fell to 5.2 dB, most of it the supply and the ballast's corners.
+     - GA's duty cycle now sits near 50 %, where the fundamental is flat in it, and the ballast (153 ohm) centres the window over the corners and the mismatch run. The spread fell to 5.3 dB, most of it the supply and the ballast's corners.
      - Now: pout_low at every corner, mc_pout_low at ss_hot and ff_cold. Listed: about 0.2 dB at each end against the 0.5 dB aim.
    * - R1
      - Segment B's stack on-resistance misses 8 ohm at ss_hot 1.35 V. With both gates at 1.35 V the stack measures 7.88 ohm in a single-device run, and the cascode gate sits below VCAS in the conducting half.
@@ -100,7 +100,7 @@ The plan was reviewed before the circuits were designed, by working concrete cas
    * - R5
      - With IN 130 mV below the trip point and a 0.63 V swing, the input inverter is high for at most 43 % of the period, so the duty cycle of 50 +- 5 % looks out of reach.
      - Risks the driver budget
-     - No change. The chain restores it: in one-off runs GA is high for 46.6 % to 52.0 % and GB for 45.5 % to 51.6 % of the period over the corners.
+     - No change. The chain restores it: in one-off copies of CI's acceptance decks GA is high for 46.5 % to 52.9 % and GB for 44.5 % to 53.7 % of the period over the corners, so GB at ff_hot sits just outside the budget, which is listed.
      - One-off runs of the acceptance deck, recorded in doc/design_notes.md.
    * - R6
      - If the hold pulled the input inverter's output low while IN is held low, the two would fight during the hold and GA would glitch at its release.

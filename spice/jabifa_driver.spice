@@ -7,7 +7,7 @@
 * load: XRDEC plus the 0.1 ohm pad gives Q = 1.2 with the 1 nH feed
 * (resonance near 1.1 GHz). XCDEC supplies the edge charge, about 2 pC a
 * cycle at tt, and holds the settled VDDI ripple to 30 mV peak to peak at
-* tt and 51 mV at ff 1.65 V. XRDEC drops about 30 mV at tt.
+* tt and 55 mV at ff_cold 1.65 V. XRDEC drops about 30 mV at tt.
 XRDEC VDD VDDI VSS sky130_fd_pr__res_high_po w=100 l=0.5 $ 5.9 ohm at tt, short for gate drive at ss, wide for the 5 mA average
 XCDEC VDDI VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, over the chain
 
@@ -17,7 +17,7 @@ XFOOT FOOT IDRV VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=9.42 as=
 XCFOOT FOOT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds FOOT through each fall of X
 
 * input coupling
-XCIN RFIN IN sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.59 pF, twenty times the input inverter's gate
+XCIN RFIN IN sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.59 pF, about nine times the input inverter's gate
 
 * input bias from a replica
 * IN sits below the replica's trip point by the drop of XSINK's current in

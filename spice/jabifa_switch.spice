@@ -15,7 +15,7 @@ XCB D gcb sb VSS sky130_fd_pr__nfet_01v8 w=450 l=0.15 nf=90 ad=65.25 as=66.7 pd=
 * The PMOS clamps the gate to VCAS while the stack conducts, so the gate only
 * rises above VCAS in the off half.
 XPB gcb clamp_gate VCAS gcb sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ restores the gate within 0.1 ns of the drain falling
-XMB gcb VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, so that with VCAS at the supply the gate rises only as far as splits the drain peak evenly (1.90 V on the switch, 1.87 V on the cascode at ff_cold 1.65 V)
+XMB gcb VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, so that with VCAS at the supply the gate rises only as far as splits the drain peak evenly (1.89 V on each at ff_cold 1.65 V)
 XRB VCAS gcb VSS sky130_fd_pr__res_high_po w=5 l=6.4 $ about 500 ohm, gate time constant under 1 ns
 
 * clamp gate drive
@@ -23,8 +23,8 @@ XRB VCAS gcb VSS sky130_fd_pr__res_high_po w=5 l=6.4 $ about 500 ohm, gate time 
 * rather than on VPA. Gated by D itself their oxide saw D - VCAS, 2.1 V at the
 * drain peak at ff_cold 1.65 V. The shift keeps the low excursion that turns
 * them on at ss_cold 1.35 V and takes 0.3 V off the high one.
-XCG D clamp_gate sky130_fd_pr__cap_mim_m3_1 w=24 l=10.67 $ 0.52 pF, six times the clamps' gates, so clamp_gate follows about 0.85 of D
-XRGU VCAS clamp_gate VSS sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm, with XRGD1 and XRGD2 sets 0.8 VCAS for 16 uA, a few mV of drop in the VCAS source
+XCG D clamp_gate sky130_fd_pr__cap_mim_m3_1 w=24 l=10.67 $ 0.52 pF, six times the clamps' gates, so clamp_gate follows about 0.9 of D
+XRGU VCAS clamp_gate VSS sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm, with XRGD1 and XRGD2 sets 0.8 VCAS for 16 uA
 XRGD1 clamp_gate clamp_tap VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, half of the lower leg, so that each half lies along the D bus
 XRGD2 clamp_tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, 8 ns with XCG, twenty periods of the carrier
 

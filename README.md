@@ -1,6 +1,6 @@
 # JABIFA
 
-JABIFA is a 2.45 GHz class-F power amplifier IP on SKY130 for the Bluetooth Low Energy radio of a wearable patch. It delivers at least +6 dBm into a 50 ohm antenna from a battery rail of 1.35 V to 1.65 V, from -20 C to 85 C, with no trim. The RANGE pin selects the high range or the low range (-4 dBm +-3 dB). Every block is a hand-written SPICE subcircuit on the SKY130 devices, simulated in ngspice.
+JABIFA is a 2.45 GHz class-F power amplifier IP on SKY130 for the Bluetooth Low Energy radio of a wearable patch. It delivers at least +6 dBm into a 50 ohm antenna from a battery rail of 1.35 V to 1.65 V, from -20 C to 85 C, with no trim. The RANGE pin selects the high range or the low range (-4 dBm +-3 dB). Every block is a hand-written SPICE subcircuit on the SKY130 devices, simulated in ngspice, and the switch stage is drawn in Magic and simulated from its extraction.
 
 ```
             VDD                                      VPA
@@ -12,29 +12,49 @@ JABIFA is a 2.45 GHz class-F power amplifier IP on SKY130 for the Bluetooth Low 
             [ jabifa_bias ]--VCAS--/                               (50 ohm)
 ```
 
-The carrier is AC-coupled into a self-biased inverter and squared by a tapered chain, which drives the gates of two cascoded switch segments. In the low range RANGE holds segment B off, and segment A alone drives the load through its ballast resistor. The output network shorts 2f0 and opens 3f0 at the drain, with the stage's output capacitance absorbed, and matches the drain load to 50 ohm. With no carrier both gates rest low and the stage draws no drain current.
+The carrier is AC-coupled into an inverter that is biased from a replica just below its trip point, and a chain of paired stages squares it and drives the gates of two cascoded switch segments. The driver runs from its own rail behind a damped RC filter, so its edge currents do not ring the supply. In the low range RANGE holds segment B off, and segment A alone drives the load through its ballast resistor. Each cascode gate follows the drain through the cascode's overlap capacitance, and a PMOS clamp holds it at VCAS while the stack conducts. The clamps' gates follow the drain through a MIM onto a node biased at 0.8 VCAS, which keeps their oxide under 2 V. The output network shorts 2f0 and opens 3f0 at the drain with the drawn stage's output capacitance absorbed, and matches the drain load to 50 ohm. With no carrier both gates rest low and the stage draws no drain current.
 
 ## Results
 
-The figures below are from the schematic (transistors with junction areas and estimated wire loads), at tt, 27 C and 1.5 V, 0 dBm of carrier. They come from `make sim` (the acceptance bench in both ranges), `signoff sim signoff/jabifa.toml startup --corner tt` and `signoff sim signoff/jabifa.toml bias_loop --corner tt`, run on the driver, switch, bias and network of this revision. CI's `signoff run` simulates the same decks and gives the same figures. No layout is drawn yet, so there is no extracted figure.
+All figures are from CI's `signoff run signoff/jabifa.toml` of this revision: the switch is simulated from its layout's extraction (capacitance only) and the driver, bias and network from their schematics with junction areas and estimated wire loads. signoff's own tables label these figures "schematic", because three of the four blocks are. The worst corner is the one with the least margin, and the margin is the distance to the limit.
 
-| Figure | High range | Low range | Limit |
+| Row | Limit | Worst figure | Where | Margin |
+|---|---|---|---|---|
+| High range output power | at least 6 dBm | 6.32 dBm | ss_hot | 0.32 dB |
+| High range output power at tt | at least 6 dBm | 8.90 dBm | tt | 2.90 dB |
+| Low range output power | -4 dBm +-3 dB | -1.26 dBm and -6.56 dBm | ff_cold and ss_hot | 0.26 dB and 0.44 dB |
+| High range drain efficiency | at least 30 % | 37.9 % | ss_hot | 7.9 points |
+| Second harmonic, high and low range | at most -25 dBc | -42.5 dBc and -44.9 dBc | ss_hot | 17.5 dB |
+| Third harmonic, high and low range | at most -25 dBc | -37.8 dBc and -32.4 dBc | ff_cold and ss_cold | 7.4 dB |
+| Peak switch Vds, both ranges, 1.35 V and 1.65 V | at most 2.0 V | 1.89 V | ff_cold 1.65 V, high range | 0.11 V |
+| Peak cascode Vds, both ranges, 1.35 V and 1.65 V | at most 2.0 V | 1.95 V | ss_cold 1.65 V, high range | 0.05 V |
+| Total supply power, high range | at most 28 mW | 27.3 mW | tt | 0.7 mW |
+| High range output power, 40 mismatch samples | at least 5 dBm | 5.47 dBm | ss_hot | 0.47 dB |
+| High range drain efficiency, mismatch | at least 30 % | 36.0 % | ss_hot | 6.0 points |
+| Second and third harmonic, high range, mismatch | at most -25 dBc | -40.4 dBc and -34.3 dBc | ss_hot and ss_cold | 9.3 dB |
+| Peak switch and cascode Vds, high range, mismatch | at most 2.0 V | 1.20 V and 1.63 V | ss_hot and ss_cold | 0.37 V |
+| Low range output power, mismatch | -4 dBm +-3 dB | -1.18 dBm and -6.78 dBm | ff_cold and ss_hot | 0.18 dB and 0.22 dB |
+| Second and third harmonic, low range, mismatch | at most -25 dBc | -43.0 dBc and -31.6 dBc | ss_hot | 6.6 dB |
+| Bias current after the supply ramps | at most 5 % off | 0.02 % | ff_hot | 4.98 points |
+| Bias loop gain | at most 0.9 | 0.43 | ss_cold | 0.47 |
+| PAE, high range (stretch) | at least 40 % | 28.1 % | tt | missed by 11.9 points |
+| Low range drain efficiency (stretch) | at least 15 % | 8.5 % | ss_hot | missed by 6.5 points |
+| Model against transistors | at most 0.5 dB | not built | | |
+
+The project adds rows of its own, which hold the devices that the specification's rows do not name:
+
+| Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Output power | 8.41 dBm | -3.53 dBm | at least 6 dBm; -4 dBm +-3 dB |
-| Second harmonic | -52.9 dBc | -58.5 dBc | at most -25 dBc |
-| Third harmonic | -56.6 dBc | -49.4 dBc | at most -25 dBc |
-| Drain efficiency | 41.0 % | 10.1 % | at least 30 %; 15 % (stretch) |
-| PAE | 26.0 % | 4.8 % | 40 % (stretch) |
-| Total supply power | 26.3 mW | 7.5 mW | at most 28 mW |
-| Peak switch Vds, 1.65 V | 1.72 V | 1.54 V | at most 2.0 V |
-| Peak cascode Vds, 1.65 V | 1.64 V | 1.08 V | at most 2.0 V |
-| Gates after the carrier stops | 1.3 mV | 0.8 mV | at most 0.3 V |
-| Bias current after start-up | 0.0002 % from its operating point | | at most 5 % |
-| Gates during the supply ramps | 0.16 V | | at most 0.3 V |
-| Idle supply current | 296 uA | | |
-| Bias loop gain | 0.41 | | at most 0.9 |
+| GA and GB from one period after the carrier stops | at most 0.3 V | 9 mV | ff_hot |
+| Clamp gate oxide, against VCAS and each cascode gate | at most 2.0 V | 1.69 V | ff_cold 1.65 V |
+| GA, GB and the driver's VDD at 1.65 V | at most 2.0 V | 1.74 V | ss_cold |
+| Switch and cascode Vds during the supply ramps | at most 2.0 V | 1.36 V and 1.45 V | ff_hot and ss_hot |
+| GA and GB during the supply ramps | at most 0.3 V | 0.40 V (missed) | ff_hot 1.35 V |
+| Segment B's stack on-resistance, drawn switch alone | at most 8 ohm | 14.1 ohm (missed) | ss_hot |
 
-The rows that are not met yet, at tt or at the other corners, are listed with their figures in signoff/pending.
+At tt and 1.5 V the high range gives 8.90 dBm with 40.8 % drain efficiency, and the driver and bias draw 8.3 mW of the 27.3 mW.
+
+The rows that are not met yet, and the parts that are not built yet, are listed with their figures in signoff/pending. `make crossings` runs the acceptance deck at the four crossings of the specification's ranges that the corners leave out, and writes doc/crossings.md.
 
 ## Ports
 
@@ -47,30 +67,39 @@ The rows that are not met yet, at tt or at the other corners, are listed with th
 | RANGE | input | CMOS level from VDD, 1 for the high range and 0 for the low range |
 | RFOUT | output | To the 50 ohm antenna, DC-blocked |
 
+## Layout
+
+The switch stage is drawn by layout/jabifa_switch.tcl from the kit's device generators: segment B's stack on the left with its drain strap up to the D bus, the gate networks and clamps in the middle, segment A with its ballast on the right, the gate MIMs under the VSS bus, and the clamp-gate MIM and divider above the D bus. It is clean in the kit's DRC decks and matches its schematic in LVS, through `signoff run signoff/jabifa_switch.toml`. Every bench simulates its Magic extraction, capacitance only.
+
+![Switch stage layout](doc/jabifa_switch_layout.png)
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/jabifa_driver.spice, jabifa_switch.spice, jabifa_bias.spice, jabifa_network.spice | The four blocks, one subcircuit a file |
 | spice/jabifa_top.spice | The blocks connected, included by the benches |
-| benches/ | ngspice decks: acceptance, mismatch, startup, bias_loop, and the switch operating point for the tuning |
+| layout/jabifa_switch.tcl, layout/plot_layout.py | Magic script that draws the switch stage, and the plot of it in doc/ |
+| benches/ | ngspice decks: acceptance, mismatch, startup, bias_loop, the switch's on-resistance, its device and drain terms for the tuning, and the crossings configuration |
 | jabifa/tuning.py | Harmonic tuning: C_out, the 3f0 absorbing inductance, the network values and the low-range ballast |
 | jabifa/fourier.py | Output power, harmonics, efficiencies and supply power from the settled carrier cycles |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/design_review.rst, doc/design_notes.md | Review table and design notes |
+| jabifa/crossings.py, jabifa/cputime.py | The crossings report and the CPU time of each bench |
+| signoff/ | Sign-off configurations (the whole amplifier, and the drawn switch alone), the locked limits and the pending list |
+| tests/ | Tests of the measurements and the tuning, recorded runs in tests/cases/, planted faults in tests/faults/ |
+| doc/design_review.rst, doc/design_notes.md, doc/crossings.md | Review table, design notes and the crossings report |
 
-The output network is generated. `make tune` runs the switch's operating point at tt, computes the effective output capacitance with Eq. 2 of the class-F paper (Design of a 60 GHz-band class-F amplifier using InGaAs HEMTs, section 3.2), and writes spice/jabifa_network.spice. Edit the generator, not the netlist.
+The output network is generated. `make tune` draws the switch, extracts it, runs the switch's device terms on the schematic and its drain terms on the schematic and on the extraction, computes the effective output capacitance with Eq. 2 of the class-F paper (Design of a 60 GHz-band class-F amplifier using InGaAs HEMTs, section 3.2) plus the capacitance that the layout adds at the drain, and writes spice/jabifa_network.spice. Edit the generator, not the netlist.
 
 ## Using it
 
-You need ngspice, the SKY130 kit under $PDK_ROOT (default /opt/pdk), Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that the project is judged by. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice, Magic, the SKY130 kit under $PDK_ROOT (default /opt/pdk), Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that the project is judged by. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the main job, the acceptance bench at tt in both ranges:
 
     make sim
 
-Run the tests, then `signoff run` on each configuration in signoff/, and print the pending list:
+Run the tests, draw the switch, then `signoff run` on each configuration in signoff/, and print the pending list:
 
     make check
 
-`make tune` recomputes the output network. `.ci/run` installs what CI needs and runs `make check`.
+`make layout` draws the switch into build/layout, `make layout-png` plots it, `make tune` recomputes the output network and `make crossings` writes the crossings report. `.ci/run` installs what CI needs, runs `make check`, and prints the CPU time of each bench with the switch extracted and, at tt, on its schematic.
