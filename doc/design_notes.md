@@ -20,6 +20,8 @@ Each note records a failure met while designing JABIFA, its cause and its fix. F
 
 **A higher R_D raised the drain peak.** At a 9.1 dBm target (R_D 108 ohm) cascode A reached 2.10 V at ff_cold 1.65 V, against 1.96 V at 9.5 dBm (R_D 99 ohm), because the switch then drops less and the drain swings further. The total supply at tt sets the other bound, so the target is 9.4 dBm.
 
+**The schematic switch is detuned from the network.** The network is tuned for the extracted drain, and the switch's schematic carries no wire loads, because ideal capacitors cannot pass LVS. In CI's CPU-time run on the schematic at tt the cascode reaches 1.96 V at 1.5 V and 2.15 V at 1.65 V, against 1.68 V and 1.88 V on the extracted switch. Every row is judged on the extracted switch, and the schematic serves LVS and the tuning's device terms.
+
 **Network loss over budget.** With the switch's C_out at 0.30 pF the loss is 1.30 dB at f0 and 1.67 dB with the choke's DC drop, over the plan's 1.5 dB. The choke and the tank coil sit at the top of the grid (10 nH and 4 nH). This is listed in signoff/pending until the extracted drain capacitance is folded back in.
 
 ## Switch
