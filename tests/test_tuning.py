@@ -206,7 +206,7 @@ def test_design_from_case_meets_its_targets():
     assert peak <= tuning.PEAK_RATIO
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: network_loss in signoff/pending, 1.58 dB at f0 with the extracted drain")
+@pytest.mark.xfail(strict=True, reason="listed miss: network_loss in signoff/pending")
 def test_design_from_case_meets_the_loss_budget():
     network, _, _, _, c_swing = tuning.design(case_point(), 9.5, -4.0)
     assert network.loss_db(c_swing) < 1.5

@@ -16,7 +16,7 @@ Each note records a failure met while designing JABIFA, its cause and its fix. F
 
 **Cancelling the whole swing capacitance cost efficiency once the driver stopped ringing.** With the extracted switch and the decoupled driver, networks that cancel 0.5, 0.6, 0.7, 0.85, 1.0, 1.25 and 1.5 of the swing capacitance at f0 gave 38.6 %, 38.7 %, 39.1 %, 38.3 %, 40.1 %, 34.3 % and 29.3 % of drain efficiency at tt in one-off runs at a 9.5 dBm target, and 6.43, 6.42, 6.41, 6.17, 6.90 (at a different target), 5.29 and 4.57 dBm at ss_cold. Above 0.7 the drain was still on its second hump when the switch turned on. The tuning now cancels 0.7 of it (SWING_FRACTION in the Makefile).
 
-**The fold-back raised the loss.** With the drawn drain (161 fF more than the schematic at 3f0) the absorbing inductance fell, the trap's capacitive susceptance at f0 grew, and the loss rose from 1.31 dB to 1.57 dB at f0. The grid's score now includes the choke's DC drop, which is how the plan states the budget, and the choke moved off the top of the grid at some targets. The loss stays over budget and is listed.
+**The fold-back raised the loss.** With the drawn drain (162 fF more than the schematic at 3f0) the absorbing inductance fell, the trap's capacitive susceptance at f0 grew, and the loss rose from 1.31 dB to 1.57 dB at f0 at a 9.5 dBm target. The network of this revision loses 1.49 dB at f0 and 1.86 dB with the choke's DC drop. The grid's score now includes the choke's DC drop, which is how the plan states the budget, and the choke moved off the top of the grid at some targets. The loss stays over budget and is listed.
 
 **A higher R_D raised the drain peak.** At a 9.1 dBm target (R_D 108 ohm) cascode A reached 2.10 V at ff_cold 1.65 V, against 1.96 V at 9.5 dBm (R_D 99 ohm), because the switch then drops less and the drain swings further. The total supply at tt sets the other bound, so the target is 9.4 dBm.
 
@@ -81,6 +81,10 @@ Each note records a failure met while designing JABIFA, its cause and its fix. F
 **A larger MIM shorted VCAS to gca.** Growing segment A's gate MIM moved its top plate over the VCAS port strip on metal4, and LVS found VCAS on gca's devices. XMA is placed clear of the strip, and its bottom-plate strip is joined to segment A's VSS strap, which would otherwise sit 0.3 um from it (met4.5b).
 
 **The extraction is one device a finger.** Magic extracts 198 transistors. In CI an acceptance run takes 41 s of CPU on average and up to 51 s, against 7.6 s on the schematic at tt, and a 60-cycle mismatch run takes up to 33 s, so both stay inside the plan's 60 s and 35 s, the mismatch run with little to spare. An earlier CI run of the same revision, with other simulations sharing the machine, read up to 66 s and 26 s, so these figures move with the load.
+
+## Bias
+
+**The start-up branch is not needed in the benches' ramps.** While choosing a planted fault, the start-up pull-down XM16 was tied to DIODE and to IDRV in place of PG, and XM7's gate to PG: in one-off startup runs at tt, ss_cold and ff_hot the bias still reached its operating point within 0.03 % after both ramps, because the ramps themselves start the loop. The startup rows therefore show that the bias starts, not that the branch is what starts it. The planted fault draws the 4:1 pair the wrong way round instead, which the start-up row catches at ss_cold.
 
 ## Benches
 
