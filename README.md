@@ -21,20 +21,20 @@ All figures are from CI's `signoff run signoff/jabifa.toml` of this revision: th
 | Row | Limit | Worst figure | Where | Margin |
 |---|---|---|---|---|
 | High range output power | at least 6 dBm | 6.32 dBm | ss_hot | 0.32 dB |
-| High range output power at tt | at least 6 dBm | 8.90 dBm | tt | 2.90 dB |
-| Low range output power | -4 dBm +-3 dB | -1.26 dBm and -6.56 dBm | ff_cold and ss_hot | 0.26 dB and 0.44 dB |
+| High range output power at tt | at least 6 dBm | 8.89 dBm | tt | 2.89 dB |
+| Low range output power | -4 dBm +-3 dB | -1.27 dBm and -6.56 dBm | ff_cold and ss_hot | 0.27 dB and 0.44 dB |
 | High range drain efficiency | at least 30 % | 37.9 % | ss_hot | 7.9 points |
-| Second harmonic, high and low range | at most -25 dBc | -42.5 dBc and -44.9 dBc | ss_hot | 17.5 dB |
-| Third harmonic, high and low range | at most -25 dBc | -37.8 dBc and -32.4 dBc | ff_cold and ss_cold | 7.4 dB |
+| Second harmonic, high and low range | at most -25 dBc | -42.6 dBc and -45.0 dBc | ss_hot | 17.6 dB |
+| Third harmonic, high and low range | at most -25 dBc | -37.9 dBc and -32.4 dBc | ff_cold and ss_cold | 7.4 dB |
 | Peak switch Vds, both ranges, 1.35 V and 1.65 V | at most 2.0 V | 1.89 V | ff_cold 1.65 V, high range | 0.11 V |
 | Peak cascode Vds, both ranges, 1.35 V and 1.65 V | at most 2.0 V | 1.95 V | ss_cold 1.65 V, high range | 0.05 V |
 | Total supply power, high range | at most 28 mW | 27.3 mW | tt | 0.7 mW |
 | High range output power, 40 mismatch samples | at least 5 dBm | 5.47 dBm | ss_hot | 0.47 dB |
 | High range drain efficiency, mismatch | at least 30 % | 36.0 % | ss_hot | 6.0 points |
-| Second and third harmonic, high range, mismatch | at most -25 dBc | -40.4 dBc and -34.3 dBc | ss_hot and ss_cold | 9.3 dB |
+| Second and third harmonic, high range, mismatch | at most -25 dBc | -40.5 dBc and -34.3 dBc | ss_hot and ss_cold | 9.3 dB |
 | Peak switch and cascode Vds, high range, mismatch | at most 2.0 V | 1.20 V and 1.63 V | ss_hot and ss_cold | 0.37 V |
 | Low range output power, mismatch | -4 dBm +-3 dB | -1.18 dBm and -6.78 dBm | ff_cold and ss_hot | 0.18 dB and 0.22 dB |
-| Second and third harmonic, low range, mismatch | at most -25 dBc | -43.0 dBc and -31.6 dBc | ss_hot | 6.6 dB |
+| Second and third harmonic, low range, mismatch | at most -25 dBc | -43.1 dBc and -31.6 dBc | ss_hot | 6.6 dB |
 | Bias current after the supply ramps | at most 5 % off | 0.02 % | ff_hot | 4.98 points |
 | Bias loop gain | at most 0.9 | 0.43 | ss_cold | 0.47 |
 | PAE, high range (stretch) | at least 40 % | 28.1 % | tt | missed by 11.9 points |
@@ -52,7 +52,7 @@ The project adds rows of its own, which hold the devices that the specification'
 | GA and GB during the supply ramps | at most 0.3 V | 0.40 V (missed) | ff_hot 1.35 V |
 | Segment B's stack on-resistance, drawn switch alone | at most 8 ohm | 14.1 ohm (missed) | ss_hot |
 
-At tt and 1.5 V the high range gives 8.90 dBm with 40.8 % drain efficiency, and the driver and bias draw 8.3 mW of the 27.3 mW.
+At tt and 1.5 V the high range gives 8.89 dBm with 40.8 % drain efficiency, and the driver and bias draw 8.3 mW of the 27.3 mW.
 
 The rows that are not met yet, and the parts that are not built yet, are listed with their figures in signoff/pending. `make crossings` runs the acceptance deck at the four crossings of the specification's ranges that the corners leave out, and writes doc/crossings.md.
 

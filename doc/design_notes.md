@@ -80,7 +80,7 @@ Each note records a failure met while designing JABIFA, its cause and its fix. F
 
 **A larger MIM shorted VCAS to gca.** Growing segment A's gate MIM moved its top plate over the VCAS port strip on metal4, and LVS found VCAS on gca's devices. XMA is placed clear of the strip, and its bottom-plate strip is joined to segment A's VSS strap, which would otherwise sit 0.3 um from it (met4.5b).
 
-**The extraction is one device a finger.** Magic extracts 198 transistors. In CI an acceptance run takes 41 s of CPU on average and up to 51 s, against 7.6 s on the schematic at tt, and a 60-cycle mismatch run takes up to 33 s, so both stay inside the plan's 60 s and 35 s, the mismatch run with little to spare. An earlier CI run of the same revision, with other simulations sharing the machine, read up to 66 s and 26 s, so these figures move with the load.
+**The extraction is one device a finger.** Magic extracts 198 transistors. In CI an acceptance run takes 43 s of CPU on average and up to 48 s, against 9 s on the schematic at tt, and a 60-cycle mismatch run takes up to 27 s, so both stay inside the plan's 60 s and 35 s. Three CI runs of nearly the same circuit read 48 s to 66 s and 26 s to 33 s at most, the highest with other simulations sharing the machine, so these figures move with the load.
 
 ## Bias
 
