@@ -27,7 +27,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export MKL_NUM_THREADS := 1
 
-.PHONY: sim check test tune crossings layout layout-png clean
+.PHONY: sim check test tune crossings layout layout-png plots clean
 
 sim:
 	$(SIGNOFF) sim signoff/jabifa.toml acceptance --corner tt --at range=1,0
@@ -96,6 +96,16 @@ crossings:
 	  || status=$$?; \
 	$(PYTHON) -m jabifa.crossings build/crossings/sim.log build/crossings/sim/spec/table.md doc/crossings.md \
 	  --expect 24 --status $$status
+
+# Datasheet curves from doc/sweeps.csv and one settled acceptance run folder
+# (PLOT_RUN, holding waves.txt and drain.txt), with C_out in pF (PLOT_C_OUT_PF).
+PLOT_RUN ?=
+PLOT_C_OUT_PF ?=
+
+plots:
+	@test -n "$(PLOT_RUN)" -a -n "$(PLOT_C_OUT_PF)" \
+	  || (echo "plots: give PLOT_RUN=<acceptance run folder> and PLOT_C_OUT_PF=<C_out in pF>"; exit 1)
+	$(PYTHON) -m jabifa.plots doc/sweeps.csv $(PLOT_RUN) --c-out-pf $(PLOT_C_OUT_PF) --out doc
 
 clean:
 	rm -rf build spec
