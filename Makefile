@@ -27,7 +27,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export MKL_NUM_THREADS := 1
 
-.PHONY: sim check test tune crossings layout layout-png plots clean
+.PHONY: sim check test tune crossings layout layout-png sweeps plots clean
 
 sim:
 	$(SIGNOFF) sim signoff/jabifa.toml acceptance --corner tt --at range=1,0
@@ -97,15 +97,22 @@ crossings:
 	$(PYTHON) -m jabifa.crossings build/crossings/sim.log build/crossings/sim/spec/table.md doc/crossings.md \
 	  --expect 24 --status $$status
 
-# Datasheet curves from doc/sweeps.csv and one settled acceptance run folder
-# (PLOT_RUN, holding waves.txt and drain.txt), with C_out in pF (PLOT_C_OUT_PF).
-PLOT_RUN ?=
-PLOT_C_OUT_PF ?=
+# Model sweeps over drive, supply and temperature with transistor check points,
+# and the model against the transistors at every corner
+SWEEP_JOBS ?= 6
 
-plots:
-	@test -n "$(PLOT_RUN)" -a -n "$(PLOT_C_OUT_PF)" \
-	  || (echo "plots: give PLOT_RUN=<acceptance run folder> and PLOT_C_OUT_PF=<C_out in pF>"; exit 1)
-	$(PYTHON) -m jabifa.plots doc/sweeps.csv $(PLOT_RUN) --c-out-pf $(PLOT_C_OUT_PF) --out doc
+sweeps: layout
+	$(PYTHON) -m jabifa.sweeps --jobs $(SWEEP_JOBS)
+
+# Datasheet curves from doc/sweeps.csv and one settled acceptance run of the
+# model bench at tt, whose transistor run holds waves.txt and drain.txt
+PLOT_RUN := build/plots/spec/model/tt_range_1.0
+
+plots: layout-png
+	$(SIGNOFF) sim signoff/jabifa.toml model --corner tt --at range=1 -j 1 --out build/plots > build/plots.log 2>&1 \
+	  || (cat build/plots.log; exit 1)
+	$(PYTHON) -m jabifa.plots doc/sweeps.csv $(PLOT_RUN)/transistors --out doc \
+	  --c-out-pf $$(sed -n 's/^load_c_out_pf = //p' $(PLOT_RUN)/command.log)
 
 clean:
 	rm -rf build spec
