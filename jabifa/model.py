@@ -4,7 +4,6 @@ import dataclasses
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -99,7 +98,7 @@ def subcircuit(text, name):
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+            lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line.strip())
     return lines
@@ -234,6 +233,8 @@ wrdata driver.txt v(rfin) i(vrf) v(ga) v(gb) i(vvdd) i(vvbias) v(vcas)
     gates = {"a": waves["v(ga)"][window], "b": waves["v(gb)"][window]}
     high = [np.percentile(gate, 95) for name, gate in gates.items() if setting.range or name == "a"]
     level = float(np.mean(high))
+    if level < 0.5 * setting.vdd:
+        raise BenchError(f"the driver does not switch at {setting.drive:g} dBm: its gates reach {level:.3f} V")
     values["gate_level"] = level / setting.vdd
     measured = {}
     for name, gate in gates.items():
@@ -426,9 +427,8 @@ def loss_resistance(setting, values, settled):
 # network
 
 
-def network_parameters(setting):
-    """The network's coils and resistors as drawn, and its kit capacitors and resistor measured at f0."""
-    lines = subcircuit(open(setting.netlist).read(), "jabifa_network")
+def read_network(lines):
+    """The model's parameters of the network's ideal elements, and its kit devices with their parameter names."""
     values, devices = {}, []
     seen = set()
     for line in lines:
@@ -446,6 +446,12 @@ def network_parameters(setting):
             values[parameter] = spice_number(fields[3])
     if missing := set(NETWORK) - seen:
         raise BenchError(f"the network lacks {', '.join(sorted(missing))}")
+    return values, devices
+
+
+def network_parameters(setting):
+    """The network's coils and resistors as drawn, and its kit capacitors and resistor measured at f0."""
+    values, devices = read_network(subcircuit(open(setting.netlist).read(), "jabifa_network"))
 
     # measure each kit device alone from a 1 V source at f0
     folder = os.path.join(setting.folder, "network")
