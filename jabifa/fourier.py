@@ -56,7 +56,9 @@ def _window(waves, first, last):
     per_cycle = int(round(per_cycle))
     start = int(round((first * period - time[0]) / step.mean()))
     stop = start + (last - first) * per_cycle
-    if start < 0 or stop > len(time):
+    if start < 0:
+        raise MeasurementError(f"the run starts at cycle {time[0] / period:.1f}, after cycle {first}")
+    if stop > len(time):
         raise MeasurementError(f"the run ends at cycle {(time[-1] - time[0]) / period:.1f}, before cycle {last}")
     return slice(start, stop), per_cycle
 

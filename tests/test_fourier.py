@@ -73,6 +73,13 @@ def test_short_run_fails(tmp_path):
     assert fourier.main([str(path), "--first", "80", "--last", "100"]) == 1
 
 
+def test_window_before_the_run_fails():
+    time = (np.arange(64 * 20) + 64 * 10) / (64 * fourier.F0)
+    waves = {"time": time}
+    with pytest.raises(fourier.MeasurementError, match="starts at cycle 10.0, after cycle 5"):
+        fourier._window(waves, 5, 15)
+
+
 def test_garbled_value_fails(tmp_path):
     path = write_waves(tmp_path / "waves.txt")
     lines = path.read_text().split("\n")
