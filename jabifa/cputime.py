@@ -8,14 +8,28 @@ import sys
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", re.M)
 
 
+def analysis_time(log):
+    found = PATTERN.findall(log.read_text(errors="replace"))
+    if not found:
+        raise ValueError(f"{log} holds no analysis time")
+    return sum(map(float, found))
+
+
 def bench_times(root):
-    """{bench: [seconds of each run]} from the ngspice logs under root/*/spec/BENCH/POINT/run.log."""
+    """{bench: [seconds of each run]} from the ngspice logs under root/*/spec/BENCH/POINT/run.log, and for a command
+    bench the sum of its own ngspice runs under root/*/spec/BENCH/POINT/*/, with its Verilog-A run alone as BENCH.va."""
     times = {}
     for log in sorted(pathlib.Path(root).glob("*/spec/*/*/run.log")):
-        found = PATTERN.findall(log.read_text(errors="replace"))
-        if not found:
-            raise ValueError(f"{log} holds no analysis time")
-        times.setdefault(log.parent.parent.name, []).append(sum(map(float, found)))
+        times.setdefault(log.parent.parent.name, []).append(analysis_time(log))
+    for command in sorted(pathlib.Path(root).glob("*/spec/*/*/command.log")):
+        point = command.parent
+        logs = sorted(point.glob("*/*.log"))
+        if not logs:
+            raise ValueError(f"{point} holds no ngspice log of its command bench")
+        bench = point.parent.name
+        times.setdefault(bench, []).append(sum(analysis_time(log) for log in logs))
+        if (point / "model" / "model.log").exists():
+            times.setdefault(f"{bench}.va", []).append(analysis_time(point / "model" / "model.log"))
     return times
 
 

@@ -107,6 +107,11 @@ def subcircuit(text, name):
 def run_deck(folder, name, text, osdi=None):
     """Run one ngspice deck in its own folder and return its log."""
     os.makedirs(folder, exist_ok=True)
+
+    # report the analysis time for the CPU-time table
+    if "rusage" not in text:
+        head, _, tail = text.rpartition(".endc")
+        text = f"{head}rusage all\n.endc{tail}"
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
     init = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]

@@ -84,15 +84,21 @@ The switch stage is drawn by layout/jabifa_switch.tcl from the kit's device gene
 | jabifa/tuning.py | Harmonic tuning: C_out, the 3f0 absorbing inductance, the network values and the low-range ballast |
 | jabifa/fourier.py | Output power, harmonics, efficiencies and supply power from the settled carrier cycles |
 | jabifa/crossings.py, jabifa/cputime.py | The crossings report and the CPU time of each bench |
+| model/jabifa_pa.va | Verilog-A model of the whole amplifier, compiled by OpenVAF |
+| jabifa/model.py | The model bench: block runs at the corner, the fit of the model's parameters, the model and the transistors on the acceptance harness, and the load line |
+| jabifa/loadline.py | Dynamic load line: drain current less the C_out current, fitted load resistance and knee |
+| jabifa/sweeps.py, jabifa/plots.py | The model's drive, supply and temperature sweeps with transistor check points, and the datasheet's curves |
 | signoff/ | Sign-off configurations (the whole amplifier, and the drawn switch alone), the locked limits and the pending list |
 | tests/ | Tests of the measurements and the tuning, recorded runs in tests/cases/, planted faults in tests/faults/ |
+| doc/datasheet.md | The datasheet, with its curves in doc/ |
+| doc/sweeps.csv, doc/model_corners.csv | Sweep results and the model against the transistors at every corner, written by `make sweeps` |
 | doc/design_review.rst, doc/design_notes.md, doc/crossings.md | Review table, design notes and the crossings report |
 
 The output network is generated. `make tune` draws the switch, extracts it, runs the switch's device terms on the schematic and its drain terms on the schematic and on the extraction, computes the effective output capacitance with Eq. 2 of the class-F paper (Design of a 60 GHz-band class-F amplifier using InGaAs HEMTs, section 3.2) plus the capacitance that the layout adds at the drain, and writes spice/jabifa_network.spice. Edit the generator, not the netlist.
 
 ## Using it
 
-You need ngspice, Magic, the SKY130 kit under $PDK_ROOT (default /opt/pdk), Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that the project is judged by. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice, OpenVAF, Magic, the SKY130 kit under $PDK_ROOT (default /opt/pdk), Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that the project is judged by. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the main job, the acceptance bench at tt in both ranges:
 
@@ -102,4 +108,4 @@ Run the tests, draw the switch, then `signoff run` on each configuration in sign
 
     make check
 
-`make layout` draws the switch into build/layout, `make layout-png` plots it, `make tune` recomputes the output network and `make crossings` writes the crossings report. `.ci/run` installs what CI needs, runs `make check`, and prints the CPU time of each bench with the switch extracted and, at tt, on its schematic.
+`make layout` draws the switch into build/layout, `make layout-png` plots it, `make tune` recomputes the output network and `make crossings` writes the crossings report. `make sweeps` runs the model over drive, supply and temperature with transistor check points, and the model against the transistors at every corner, and writes doc/sweeps.csv and doc/model_corners.csv. `make plots` then draws the datasheet's curves into doc/. `.ci/run` installs what CI needs, runs `make check`, and prints the CPU time of each bench with the switch extracted and, at tt, on its schematic.

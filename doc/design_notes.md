@@ -82,6 +82,20 @@ Each note records a failure met while designing JABIFA, its cause and its fix. F
 
 **The extraction is one device a finger.** Magic extracts 198 transistors. In CI an acceptance run takes 43 s of CPU on average and up to 48 s, against 9 s on the schematic at tt, and a 60-cycle mismatch run takes up to 27 s, so both stay inside the plan's 60 s and 35 s. Three CI runs of nearly the same circuit read 48 s to 66 s and 26 s to 33 s at most, the highest with other simulations sharing the machine, so these figures move with the load.
 
+## Model
+
+The figures below come from runs of the model bench (jabifa/model.py) at tt and ss_hot in the high range and at tt in the low range, with the header and netlists of `signoff sim signoff/jabifa.toml model` (switch extracted), against the transistor run that the same bench makes on the acceptance harness. The error is the model's output power less the transistors'.
+
+**The model was 0.34 dB high at tt and 0.85 dB high at ss_hot.** In the first model each segment's conductance was fitted to the extracted switch's static current with its cascode gate held at VCAS, and the drain charge was a junction form fitted to the swing capacitance. Its drain efficiency was 47 % at tt against 41 % on the transistors. Three causes were found and mended in turn:
+
+1. The swing capacitance is a step, not a junction curve: about 1.18 pF up to 1 V, while the cascode conducts and adds the stack's middle node, and 0.47 pF above 1.5 V. A tanh step fits it to 2 %, and alone moved tt to +0.26 dB.
+2. While a segment conducts, its cascode gate sits 0.13 V to 0.17 V below VCAS, because the drain's fall pulls it down through the cascode's overlap capacitance. The bench now runs the extracted switch under the driver's gate pulses with its drain forced to an ideal class-F swing, reads that droop, and fits the static current with the cascode gate lowered by it. ss_hot went to +0.62 dB.
+3. The same forced-drain run dissipates 3.6 mW to 4.6 mW more than the fitted conduction gives, which the lossless drain charge cannot take (the stack's middle node and the cascode gates' networks are charged and emptied each cycle). The drain charge now sits behind a series resistance, sized so that it takes that excess power in the forced run (6 ohm to 7 ohm). tt went to +0.02 dB and ss_hot to +0.44 dB, with the drain efficiency within 0.4 points at tt.
+
+**The low range was 1.9 dB high at tt.** Segment A's current is set by its 153 ohm ballast, which the conductance-times-overdrive form could not follow, so the fit overstated the on-state current by 40 % at full gate. Each segment's channel conductance now sits behind a fitted series resistance (100 ohm for segment A, 2 ohm to 4 ohm for segment B). The low range at tt went to +0.82 dB, and the high range read -0.04 dB at tt and +0.30 dB at ss_hot.
+
+**A drive that does not switch the driver gave a point of -226 dBm.** At -8 dBm and below at tt the input does not cross the replica's trip point and the gates stay low, so the fitted model had no gate drive and its output was numerical noise. The bench now stops with the gates' level as its reason, and the sweep records such a point as failed.
+
 ## Bias
 
 **The start-up branch is not needed in the benches' ramps.** While choosing a planted fault, the start-up pull-down XM16 was tied to DIODE and to IDRV in place of PG, and XM7's gate to PG: in one-off startup runs at tt, ss_cold and ff_hot the bias still reached its operating point within 0.03 % after both ramps, because the ramps themselves start the loop. The startup rows therefore show that the bias starts, not that the branch is what starts it. The planted fault draws the 4:1 pair the wrong way round instead, which the start-up row catches at ss_cold.

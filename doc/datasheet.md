@@ -1,0 +1,152 @@
+# JABIFA 2.45 GHz class-F power amplifier
+
+JABIFA is the power amplifier of a Bluetooth Low Energy radio on SKY130. You feed it the 2.45 GHz carrier from a 50 ohm source and it drives a 50 ohm antenna with at least +6 dBm from a battery rail that sags to 1.35 V, over -20 C to 85 C, with no trim. A pin selects a second, low range around -4 dBm. The stage is a cascoded NMOS switch in two segments, driven by a self-biased inverter chain and loaded by a class-F network that shorts the second harmonic and opens the third at the drain.
+
+## Block diagram
+
+```
+            VDD                                      VPA
+             |                                        |
+ RFIN --Cin--+--[ jabifa_driver ]--GA-----+     [ jabifa_network ]
+ (50 ohm)        |        \--GB--+        |      choke, 2f0 trap, 3f0 tank,
+ RANGE ----------+               |        |      L-match, DC block
+                 | IDRV    [ jabifa_switch: A and B ]--D------------- RFOUT
+            [ jabifa_bias ]--VCAS--/                               (50 ohm)
+```
+
+The carrier is AC-coupled into an inverter biased just below its trip point by a replica, and a chain of paired stages squares it into the gate drives GA and GB. Segment B (300 um switch under a 450 um cascode) carries the high range, and segment A (60 um under 90 um, behind a 153 ohm ballast) carries the low range alone. The cascode gates sit at VCAS from the beta-multiplier bias, with PMOS clamps that hold them while the stack conducts. The network presents about 100 ohm at f0 to the drain with the stage's output capacitance absorbed, and matches it to 50 ohm.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VPA | supply | Output-stage supply through the choke, 1.35 V to 1.65 V |
+| VDD | supply | Driver and bias supply, the same battery rail |
+| VSS | ground | Common ground |
+| RFIN | input | 2.45 GHz carrier from a 50 ohm source, AC-coupled on chip, 0 dBm nominal |
+| RANGE | input | CMOS level from VDD, 1 for the high range and 0 for the low range |
+| RFOUT | output | To the 50 ohm antenna, DC-blocked |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| VPA and VDD | 1.35 V to 1.65 V, one battery rail |
+| Temperature | -20 C to 85 C |
+| Carrier | 2.45 GHz, 0 dBm available from 50 ohm (see Input drive) |
+| Load at RFOUT | 50 ohm |
+| Process | SKY130 typical, slow and fast transistors with their matching resistor and MIM corners |
+
+The benches feed both supplies through 1 nH of bond wire and 0.1 ohm of pad, and the carrier through 50 ohm. Keep your own supply path close to that, since the on-chip VPA decoupling (20 pF behind 10 ohm) is sized for it.
+
+## Performance
+
+Three netlists stand behind the figures, and every table says which one it shows:
+
+- Extracted: CI's `signoff run signoff/jabifa.toml` on a clean clone of 99d8db3, with the switch simulated from its layout's extraction (capacitance only) and the driver, bias and network from their schematics with junction areas and wire loads. The circuit and the layout have not changed since that run. This is what the specification's rows are judged on.
+- Schematic: the same CI run's CPU-time run, at tt only, with the switch's schematic. The network is tuned for the extracted drain, so the schematic is slightly detuned.
+- Model: the Verilog-A model (model/jabifa_pa.va) with its parameters fitted at each point, from `make sweeps` (TBD_SWEEPS_RUN).
+
+### High range, extracted
+
+| Corner | Output power | Drain efficiency | H2 | H3 | Switch Vds peak | Cascode Vds peak |
+|---|---|---|---|---|---|---|
+| tt, 1.5 V, 27 C | 8.89 dBm | 40.8 % | -55.6 dBc | -46.0 dBc | 1.71 V | 1.88 V |
+| ss, 1.35 V, -20 C | 7.01 dBm | 40.2 % | -44.8 dBc | -38.1 dBc | 1.57 V | 1.95 V |
+| ss, 1.35 V, 85 C | 6.32 dBm | 37.9 % | -42.6 dBc | -42.8 dBc | 1.59 V | 1.72 V |
+| ff, 1.65 V, -20 C | 10.55 dBm | 43.2 % | -45.2 dBc | -37.9 dBc | 1.89 V | 1.89 V |
+| ff, 1.65 V, 85 C | 9.87 dBm | 42.2 % | -44.0 dBc | -39.4 dBc | 1.81 V | 1.69 V |
+| Limit | at least 6 dBm | at least 30 % | at most -25 dBc | at most -25 dBc | at most 2.0 V | at most 2.0 V |
+
+The Vds peaks are the higher of the runs at 1.35 V and 1.65 V at each corner's process and temperature, over the whole run with carrier start and stop. The least margin is 0.32 dB of output power at ss_hot and 0.05 V of cascode Vds at ss_cold 1.65 V. At tt the amplifier draws 27.3 mW in all (limit 28 mW), 19.0 mW from VPA and 8.3 mW for the driver and bias, and its power-added efficiency is 28.1 % against the stretch aim of 40 %.
+
+### Low range, extracted
+
+| Corner | Output power | Drain efficiency | H2 | H3 | Switch Vds peak | Cascode Vds peak |
+|---|---|---|---|---|---|---|
+| tt, 1.5 V, 27 C | -3.50 dBm | 10.0 % | -59.9 dBc | -39.0 dBc | 1.46 V | 0.98 V |
+| ss, 1.35 V, -20 C | -5.83 dBm | 9.2 % | -46.0 dBc | -32.3 dBc | 1.35 V | 1.15 V |
+| ss, 1.35 V, 85 C | -6.56 dBm | 8.4 % | -45.0 dBc | -33.5 dBc | 1.46 V | 1.07 V |
+| ff, 1.65 V, -20 C | -1.27 dBm | 11.0 % | -55.1 dBc | -34.4 dBc | 1.45 V | 0.90 V |
+| ff, 1.65 V, 85 C | -2.45 dBm | 10.2 % | -46.7 dBc | -35.1 dBc | 1.49 V | 0.91 V |
+| Limit | -7 dBm to -1 dBm | 15 % (stretch) | at most -25 dBc | at most -25 dBc | at most 2.0 V | at most 2.0 V |
+
+### Mismatch, extracted
+
+Forty fixed-seed mismatch samples at the slow corners (high range) and at ss_hot and ff_cold (low range), 60-cycle runs:
+
+| Figure | Worst sample | Where | Limit |
+|---|---|---|---|
+| High range output power | 5.47 dBm | ss_hot | at least 5 dBm |
+| High range drain efficiency | 36.0 % | ss_hot | at least 30 % |
+| High range H2 and H3 | -40.5 dBc and -34.3 dBc | ss_hot and ss_cold | at most -25 dBc |
+| High range switch and cascode Vds | 1.20 V and 1.63 V | ss_hot and ss_cold | at most 2.0 V |
+| Low range output power | -6.79 dBm and -1.18 dBm | ss_hot and ff_cold | -7 dBm to -1 dBm |
+| Low range H2 and H3 | -43.1 dBc and -31.6 dBc | ss_hot | at most -25 dBc |
+
+### Schematic at tt
+
+With the switch's schematic at tt and 1.5 V, the high range gives 8.89 dBm with 38.9 % drain efficiency and 28.0 mW in all, and the low range -4.01 dBm. The cascode reaches 2.15 V at tt and 1.65 V on the schematic, because the network's trap and tank are placed for the extracted drain's 0.43 pF and the schematic drain has 0.26 pF. Use the extracted figures for the stack.
+
+### Model against the transistors
+
+TBD_MODEL_TABLE
+
+## The two ranges
+
+In the high range both segments switch, and segment B carries most of the current through its 6.5 ohm stack (tt). Pull RANGE low and the driver holds GB low, so segment A alone drives the network through its ballast: the output falls by about 12 dB and the harmonics stay at least 32 dB down. The low range spans -6.56 dBm to -1.27 dBm over the corners, and -6.79 dBm to -1.18 dBm over the mismatch samples, inside its -4 dBm +-3 dB window with 0.21 dB and 0.18 dB to spare. Most of that spread comes from the supply and the ballast's resistor corner. RANGE was simulated only as a static level, so change it while the carrier is off.
+
+## Idle and start-up
+
+With no carrier, both gates rest low and the stage draws no drain current: the rails draw 308 uA at tt and 1.5 V, from 83 uA (ss, -20 C, 1.35 V) to 698 uA (ff, 85 C, 1.65 V), nearly all of it from VDD for the driver's input stage and the bias, while VPA draws under 10 nA. When the supplies ramp in 10 us or in 10 ns, the bias reaches its operating point within 0.04 %, and the switch and cascode see at most 1.36 V and 1.45 V. During the ramp the gates can rise to 0.40 V at ff and 85 C (at 1.35 V) before the power-up hold wins, against the project's aim of 0.3 V. No stack device is above threshold there. One carrier period after the carrier stops, both gates are below 10 mV.
+
+## Input drive
+
+TBD_DRIVE
+
+## Load line
+
+TBD_LOADLINE
+
+## Curves
+
+The curves come from `make plots`, which reads doc/sweeps.csv and one settled acceptance run of the model bench at tt (TBD_PLOT_RUN).
+
+![Output power and drain efficiency against supply](plot_supply.png)
+
+![Output power against input drive](plot_drive.png)
+
+![Output power against temperature](plot_temp.png)
+
+![One settled drain cycle and the straightened load line](plot_loadline.png)
+
+![Output spectrum](plot_spectrum.png)
+
+![Switch stage layout](jabifa_switch_layout.png)
+
+## Behavioural model
+
+model/jabifa_pa.va models the whole amplifier in continuous-time Verilog-A for OpenVAF. The driver is an input admittance, a supply current that scales with VDD, and two gate drives that switch where the carrier crosses a threshold and slew at the measured rise and fall rates. Each segment is a gate-controlled channel conductance behind a series resistance, saturating with the drain voltage, and the drain charge is a step that follows the cascode's middle node, behind a loss resistance. The bias is its supply current, and the network is the schematic's own elements with the kit's capacitors and resistor measured at f0.
+
+You run it through `signoff sim signoff/jabifa.toml model --corner CORNER --at range=R`, with `--at drive=D`, `--at vdd=V` and `--at temp=T` for other points and `--at transistors=0` to skip the transistor run. The bench fits every parameter from block runs at that point: the driver into the extracted switch with its drain at VPA (input admittance, gate level, edges, duty cycle, supply currents, VCAS), the extracted switch under the driver's gate pulses with an ideal class-F drain (the cascode gate droop and the power beyond the fitted conduction), its static current over gate and drain and its drain charge over a 200 ps ramp, and the network's kit devices. It writes the fitted values to parameters.txt in its run folder.
+
+TBD_MODEL_DEPARTS
+
+## What is not met
+
+These rows stand in signoff/pending with their reasons:
+
+| Row | Figure | Aim |
+|---|---|---|
+| Gates during the supply ramps | 0.40 V at ff, 85 C, 1.35 V | at most 0.3 V (project row) |
+| Segment B's stack on-resistance, drawn switch alone | 14.1 ohm at ss, 85 C | at most 8 ohm (plan) |
+| Driver and bias supply | 8.3 mW at tt | 7.3 mW (plan) |
+| Network loss with the choke's DC drop | 1.86 dB | 1.5 dB (plan) |
+| Cascode Vds at the stack's 1.9 V aim | 1.95 V at ss, -20 C, 1.65 V | 1.9 V (plan) |
+| Low range margin in the mismatch run | 0.18 dB | 0.5 dB (review) |
+| Cascode drain-body junction | 3.7 V at ff, -20 C, 1.65 V | an isolated p-well, not drawn |
+| Power-added efficiency (stretch) | 28.1 % at tt | 40 % |
+| Low range drain efficiency (stretch) | 8.4 % at ss, 85 C | 15 % |
+| Cascode Vds at the crossing of slow transistors with low passives | 2.01 V, -20 C, 1.65 V | at most 2.0 V |
+
+The on-resistance and the driver's supply are plan budgets that the specification's rows do not hold: the high range still makes 6.32 dBm at ss_hot and the supply stays under 28 mW at tt. The crossing is outside the specification's corners, whose cascode peak is 1.95 V.
