@@ -602,47 +602,61 @@ def device_terms(setting):
     return loadline.output_capacitance(*paths)
 
 
+def emit(lines):
+    print("\n".join(lines), flush=True)
+
+
+def transistor_figures(setting):
+    """The transistors on the acceptance harness, and their load line against the devices' own C_out."""
+    log("running the transistors")
+    folder = transistor_run(setting)
+    extracted = fourier_figures(folder)
+    emit([f"extracted_{name} = {value:.4f}" for name, value in extracted.items()])
+    c_out = device_terms(setting)
+    drain = loadline.read_waves(os.path.join(folder, "drain.txt"))
+    line = loadline.measure(*drain, c_out, FIRST, LAST)
+    emit([f"load_c_out_pf = {1e12 * c_out:.4f}", f"load_resistance_ohm = {line.resistance_ohm:.2f}",
+          f"load_phase_deg = {line.phase_deg:.2f}", f"knee_v = {line.knee_v:.4f}", f"knee_ma = {1e3 * line.knee_a:.3f}"])
+    return extracted
+
+
+def model_figures(setting):
+    """Fit the model's parameters from block runs at this point, and run it on the acceptance harness."""
+    log(f"fitting at vdd {setting.vdd} V, range {setting.range}, drive {setting.drive} dBm")
+    parameters, measured, vcas = driver_parameters(setting)
+    level = parameters["gate_level"] * setting.vdd
+    droop, settled = forced_drain(setting, vcas, level, measured)
+    switch, quality = switch_parameters(setting, vcas, level, droop)
+    quality.update({f"droop_{name}_v": value for name, value in droop.items()})
+    switch["r_loss"], excess = loss_resistance(setting, switch, settled)
+    quality["forced_excess_mw"] = 1e3 * excess
+    parameters.update(switch)
+    parameters.update(network_parameters(setting))
+    with open(os.path.join(setting.folder, "parameters.txt"), "w") as handle:
+        for name, value in sorted(parameters.items()):
+            handle.write(f"{name} = {value:.6g}\n")
+
+    log("running the model")
+    model = fourier_figures(model_run(setting, parameters))
+    lines = [f"model_{name} = {value:.4f}" for name, value in model.items()]
+    lines += [f"gate_{name}_duty_pct = {100 * measured[name][2]:.2f}" for name in "ab"]
+    lines += [f"{name} = {value:.4f}" for name, value in quality.items()]
+    emit(lines)
+    return model
+
+
 def main():
     try:
         setting = setting_from_environment()
-        log(f"fitting at vdd {setting.vdd} V, range {setting.range}, drive {setting.drive} dBm")
         with open(os.path.join(setting.folder, "point.txt"), "w") as handle:
             handle.write(f"corner = {os.environ.get('SIGNOFF_CORNER', '')}\nrange = {setting.range}\n"
                          f"drive = {setting.drive}\nvdd = {setting.vdd}\ntemp = {os.environ.get('SIGNOFF_TEMP', '')}\n")
-        parameters, measured, vcas = driver_parameters(setting)
-        level = parameters["gate_level"] * setting.vdd
-        droop, settled = forced_drain(setting, vcas, level, measured)
-        switch, quality = switch_parameters(setting, vcas, level, droop)
-        quality.update({f"droop_{name}_v": value for name, value in droop.items()})
-        switch["r_loss"], excess = loss_resistance(setting, switch, settled)
-        quality["forced_excess_mw"] = 1e3 * excess
-        parameters.update(switch)
-        parameters.update(network_parameters(setting))
-        with open(os.path.join(setting.folder, "parameters.txt"), "w") as handle:
-            for name, value in sorted(parameters.items()):
-                handle.write(f"{name} = {value:.6g}\n")
 
-        log("running the model")
-        model = fourier_figures(model_run(setting, parameters))
-        lines = [f"model_{name} = {value:.4f}" for name, value in model.items()]
-        for name in "ab":
-            rise, fall, duty = measured[name]
-            lines.append(f"gate_{name}_duty_pct = {100 * duty:.2f}")
-        lines += [f"{name} = {value:.4f}" for name, value in quality.items()]
-
-        if setting.transistors:
-            log("running the transistors")
-            folder = transistor_run(setting)
-            extracted = fourier_figures(folder)
-            lines += [f"extracted_{name} = {value:.4f}" for name, value in extracted.items()]
-            lines.append(f"pout_error_db = {abs(model['pout_dbm'] - extracted['pout_dbm']):.4f}")
-            c_out = device_terms(setting)
-            drain = loadline.read_waves(os.path.join(folder, "drain.txt"))
-            line = loadline.measure(*drain, c_out, FIRST, LAST)
-            lines += [f"load_c_out_pf = {1e12 * c_out:.4f}", f"load_resistance_ohm = {line.resistance_ohm:.2f}",
-                      f"load_phase_deg = {line.phase_deg:.2f}", f"knee_v = {line.knee_v:.4f}",
-                      f"knee_ma = {1e3 * line.knee_a:.3f}"]
-        print("\n".join(lines))
+        # run the transistors first, so that a point where the model cannot be fitted keeps their figures
+        extracted = transistor_figures(setting) if setting.transistors else None
+        model = model_figures(setting)
+        if extracted:
+            emit([f"pout_error_db = {abs(model['pout_dbm'] - extracted['pout_dbm']):.4f}"])
     except (BenchError, MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

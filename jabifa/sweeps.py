@@ -88,7 +88,7 @@ def rows_of(sweep, points, netlists):
             row = {"sweep": sweep, "corner": point["corner"], "range": int(float(point["range"])),
                    "drive_dbm": float(point["drive"]), "vdd": float(point["vdd"]), "temp": float(point["temp"]),
                    "netlist": netlist}
-            if point["failed"] or any(value is None for value in figures.values()):
+            if any(value is None for value in figures.values()):
                 row["status"] = f"failed: {point['failed'] or 'a figure is missing'} ({point['path']})"
             else:
                 row.update({name: float(value) for name, value in figures.items()})

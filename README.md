@@ -73,6 +73,18 @@ The switch stage is drawn by layout/jabifa_switch.tcl from the kit's device gene
 
 ![Switch stage layout](doc/jabifa_switch_layout.png)
 
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, and each must make a check fail that passes without it.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| beta_pair_swapped.patch | The beta multiplier's 4:1 pair drawn the wrong way round | bias_startup at ss_cold |
+| switch_b_half_width.patch | Segment B's switch drawn at half width, in the schematic and the layout alike, so LVS still matches | pout_high at ss_hot (5.45 dBm) |
+| cascode_gate_open.patch (signoff/jabifa_switch.toml) | Cascode B's gate rows cut short of their spine in the layout | LVS |
+
+The half-width switch moves the figures that the model takes from its block runs. TBD_FAULT_MODEL
+
 ## Files
 
 | Path | Contents |
