@@ -38,6 +38,7 @@ PANELS = {
     "drive": (("pout_dbm", "Output power (dBm)"),),
     "temp": (("pout_dbm", "Output power (dBm)"),),
 }
+POUT_FLOOR_DBM = -20
 POUT_HIGH_MIN_DBM = 6.0
 
 DRAIN_COLUMNS = ("time", "v(xdut.d)", "i(stack)")
@@ -212,12 +213,15 @@ def measure_load_line(drain, c_out_pf):
     c_out = c_out_pf * 1e-12
 
     # Turn any error of the load-line code into one line, since its error class is its own.
+    # Straighten the measured cycles alone, since the run's tail holds no whole cycle.
     try:
-        channel = np.asarray(loadline.straighten(time, voltage, current, c_out), dtype=float)
+        window, _ = fourier._window(drain, FIRST_CYCLE, LAST_CYCLE)
+        channel = np.full_like(time, np.nan)
+        channel[window] = loadline.straighten(time[window], voltage[window], current[window], c_out)
         fit = loadline.measure(time, voltage, current, c_out, FIRST_CYCLE, LAST_CYCLE)
     except Exception as error:
         raise PlotError(f"jabifa.loadline: {error}") from None
-    if channel.shape != time.shape or not np.all(np.isfinite(channel)):
+    if not np.all(np.isfinite(channel[window])):
         raise PlotError("jabifa.loadline: the channel current is not one finite value per sample")
     for name in ("resistance_ohm", "offset_v", "knee_v", "knee_a"):
         value = getattr(fit, name, None)
@@ -267,11 +271,18 @@ def plot_sweep(rows, sweep, path, note):
                     axis.plot([row.x for row in line], [math.nan if row.failed else row.figures[name] for row in line],
                               style, color=CORNER_COLORS[corner], linewidth=1.2)
 
-        # mark the extracted check points
+        # mark the extracted check points; an output power far below the ranges is a stage that did not switch,
+        # drawn on the floor of the axis
         extracted = [row for row in chosen if row.netlist == "extracted" and not row.failed]
+        floored = name == "pout_dbm" and any(row.figures[name] < POUT_FLOOR_DBM for row in extracted)
         for row in extracted:
+            if floored and row.figures[name] < POUT_FLOOR_DBM:
+                axis.plot(row.x, POUT_FLOOR_DBM, "v", color=CORNER_COLORS[row.corner], markersize=6)
+                continue
             axis.plot(row.x, row.figures[name], "o", color=CORNER_COLORS[row.corner],
                       markerfacecolor="white" if row.range == 0 else CORNER_COLORS[row.corner], markersize=5)
+        if floored:
+            axis.set_ylim(bottom=POUT_FLOOR_DBM - 2)
 
         # mark each failed run on the bottom edge, where it has no figure
         bottom = axis.get_xaxis_transform()
@@ -295,6 +306,8 @@ def plot_sweep(rows, sweep, path, note):
                                   markerfacecolor="white" if level == 0 else "gray"))
     if sweep == "drive":
         handles.append(Line2D([], [], color="gray", linestyle=":", label="+6 dBm"))
+    if any(row.netlist == "extracted" and not row.failed and row.figures["pout_dbm"] < POUT_FLOOR_DBM for row in chosen):
+        handles.append(Line2D([], [], color="gray", marker="v", linestyle="", label=f"extracted, under {POUT_FLOOR_DBM} dBm"))
     if failed:
         handles.append(Line2D([], [], color="gray", marker="x", linestyle="", label=f"failed run ({len(failed)})"))
 
@@ -396,13 +409,13 @@ def main(argv=None):
     # draw the sweeps, then the run
     sweeps_note = f"{arguments.sweeps}: {generator}"
     run_note = f"Acceptance run {arguments.run}, cycles {FIRST_CYCLE} to {LAST_CYCLE}"
-    window, _ = fourier._window(drain, LAST_CYCLE - 1, LAST_CYCLE)
+    window, _ = fourier._window(drain, LAST_CYCLE - 2, LAST_CYCLE - 1)
     cycle = slice(window.start, window.stop + 1)
     try:
         for sweep in SWEEPS:
             plot_sweep(rows, sweep, out / f"plot_{sweep}.png", sweeps_note)
         plot_loadline(drain["time"][cycle], drain["v(xdut.d)"][cycle], channel[cycle], fit, out / "plot_loadline.png",
-                      f"{run_note}, cycle {LAST_CYCLE - 1} to {LAST_CYCLE} drawn, C_out {arguments.c_out_pf:g} pF taken out")
+                      f"{run_note}, cycle {LAST_CYCLE - 2} to {LAST_CYCLE - 1} drawn, C_out {arguments.c_out_pf:g} pF taken out")
         plot_spectrum(powers, out / "plot_spectrum.png", run_note)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -139,3 +139,23 @@ def test_no_curve_from_partial_inputs(tmp_path):
     out.mkdir()
     assert plots.main([str(sweeps), str(run), "--c-out-pf", "0.43", "--out", str(out)]) == 1
     assert not list(out.iterdir())
+
+
+def test_load_line_of_a_run_with_a_tail(tmp_path):
+    folder = write_run(tmp_path / "run", cycles=100)
+    lines = (folder / "drain.txt").read_text().splitlines()
+    step = PERIOD / STEPS
+    last = float(lines[-1].split()[0])
+    tail = [f"{last + (index + 1) * step:.12e} 1.5 0.0" for index in range(20)]
+    (folder / "drain.txt").write_text("\n".join(lines + tail) + "\n")
+    _, drain = plots.read_run(folder)
+    channel, fit = plots.measure_load_line(drain, 0.3)
+    assert fit.resistance_ohm > 0
+    assert np.all(np.isnan(channel[-20:]))
+
+
+def test_stage_that_did_not_switch_is_drawn_on_the_floor(tmp_path):
+    rows = sweep_rows() + ["drive,ss_hot,1,-10,1.35,85,extracted,-122.0,0.0,2.0,-40.0,-40.0,ok"]
+    _, table = plots.read_sweeps(write_sweeps(tmp_path / "sweeps.csv", rows))
+    plots.plot_sweep(table, "drive", tmp_path / "plot_drive.png", "run")
+    assert (tmp_path / "plot_drive.png").stat().st_size > 0

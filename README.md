@@ -14,6 +14,8 @@ JABIFA is a 2.45 GHz class-F power amplifier IP on SKY130 for the Bluetooth Low 
 
 The carrier is AC-coupled into an inverter that is biased from a replica just below its trip point, and a chain of paired stages squares it and drives the gates of two cascoded switch segments. The driver runs from its own rail behind a damped RC filter, so its edge currents do not ring the supply. In the low range RANGE holds segment B off, and segment A alone drives the load through its ballast resistor. Each cascode gate follows the drain through the cascode's overlap capacitance, and a PMOS clamp holds it at VCAS while the stack conducts. The clamps' gates follow the drain through a MIM onto a node biased at 0.8 VCAS, which keeps their oxide under 2 V. The output network shorts 2f0 and opens 3f0 at the drain with the drawn stage's output capacitance absorbed, and matches the drain load to 50 ohm. With no carrier both gates rest low and the stage draws no drain current.
 
+The datasheet, doc/datasheet.md, gives the results per corner, the model, the input drive range, the sweeps and what is not met.
+
 ## Results
 
 All figures are from CI's `signoff run signoff/jabifa.toml` of this revision: the switch is simulated from its layout's extraction (capacitance only) and the driver, bias and network from their schematics with junction areas and estimated wire loads. signoff's own tables label these figures "schematic", because three of the four blocks are. The worst corner is the one with the least margin, and the margin is the distance to the limit.
@@ -39,7 +41,7 @@ All figures are from CI's `signoff run signoff/jabifa.toml` of this revision: th
 | Bias loop gain | at most 0.9 | 0.43 | ss_cold | 0.47 |
 | PAE, high range (stretch) | at least 40 % | 28.1 % | tt | missed by 11.9 points |
 | Low range drain efficiency (stretch) | at least 15 % | 8.5 % | ss_hot | missed by 6.5 points |
-| Model against transistors | at most 0.5 dB | not built | | |
+| Model against transistors, high range output power | at most 0.5 dB | 0.04 dB | tt | 0.46 dB |
 
 The project adds rows of its own, which hold the devices that the specification's rows do not name:
 
@@ -83,7 +85,7 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 | switch_b_half_width.patch | Segment B's switch drawn at half width, in the schematic and the layout alike, so LVS still matches | pout_high at ss_hot (5.45 dBm) |
 | cascode_gate_open.patch (signoff/jabifa_switch.toml) | Cascode B's gate rows cut short of their spine in the layout | LVS |
 
-The half-width switch moves the figures that the model takes from its block runs. TBD_FAULT_MODEL
+The half-width switch moves the figures that the model takes from its block runs. In a run of the model bench at tt on a copy with the patch applied, against the run of `make plots`, segment B's on-resistance at 0.1 V rises from 6.1 ohm to 9.4 ohm, its fitted channel factor k_b falls from 0.49 A/V^2 to 0.22 A/V^2, the drain's middle-node capacitance from 0.75 pF to 0.62 pF and the driver's supply current from 5.33 mA to 4.59 mA. The model follows the transistors there (8.41 dBm against 8.33 dBm), so model_pout does not see the slip, and the high range at ss_hot does.
 
 ## Files
 

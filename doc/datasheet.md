@@ -45,7 +45,7 @@ Three netlists stand behind the figures, and every table says which one it shows
 
 - Extracted: CI's `signoff run signoff/jabifa.toml` on a clean clone of 99d8db3, with the switch simulated from its layout's extraction (capacitance only) and the driver, bias and network from their schematics with junction areas and wire loads. The circuit and the layout have not changed since that run. This is what the specification's rows are judged on.
 - Schematic: the same CI run's CPU-time run, at tt only, with the switch's schematic. The network is tuned for the extracted drain, so the schematic is slightly detuned.
-- Model: the Verilog-A model (model/jabifa_pa.va) with its parameters fitted at each point, from `make sweeps` (TBD_SWEEPS_RUN).
+- Model: the Verilog-A model (model/jabifa_pa.va) with its parameters fitted at each point, from the `make sweeps` run of e592b69 (doc/sweeps.csv and doc/model_corners.csv), which took 34 min of wall time with seven simulations at a time, 20 min of it for the model's 168 points.
 
 ### High range, extracted
 
@@ -90,7 +90,17 @@ With the switch's schematic at tt and 1.5 V, the high range gives 8.89 dBm with 
 
 ### Model against the transistors
 
-TBD_MODEL_TABLE
+The model bench fits the model at each corner and runs it and the transistors (switch extracted) on the same acceptance harness, from the `make sweeps` run (doc/model_corners.csv). The specification holds the high range at tt to 0.5 dB, and CI's run of the bench gives the row's figure.
+
+| Corner | High range, transistors | High range, model | Model less transistors | Low range, transistors | Low range, model | Model less transistors |
+|---|---|---|---|---|---|---|
+| tt, 1.5 V, 27 C | 8.89 dBm | 8.86 dBm | -0.04 dB | -3.50 dBm | -2.68 dBm | +0.82 dB |
+| ss, 1.35 V, -20 C | 7.01 dBm | 7.32 dBm | +0.31 dB | -5.83 dBm | -5.18 dBm | +0.64 dB |
+| ss, 1.35 V, 85 C | 6.32 dBm | 6.62 dBm | +0.30 dB | -6.56 dBm | -6.58 dBm | -0.02 dB |
+| ff, 1.65 V, -20 C | 10.55 dBm | 10.46 dBm | -0.09 dB | -1.27 dBm | +0.06 dBm | +1.33 dB |
+| ff, 1.65 V, 85 C | 9.87 dBm | 9.79 dBm | -0.08 dB | -2.45 dBm | -1.53 dBm | +0.92 dB |
+
+The drain efficiency of the high range agrees within 1.7 points at every corner.
 
 ## The two ranges
 
@@ -102,15 +112,29 @@ With no carrier, both gates rest low and the stage draws no drain current: the r
 
 ## Input drive
 
-TBD_DRIVE
+Drive RFIN with 0 dBm to +2 dBm available from 50 ohm. The table gives the high range's output power on the transistors (switch extracted) at the slow corners and 1.35 V, from the `make sweeps` run in 2 dB steps:
+
+| Drive | ss, 85 C | ss, -20 C |
+|---|---|---|
+| -10 dBm to -6 dBm | no output | no output |
+| -4 dBm | -9.55 dBm | -14.43 dBm |
+| -2 dBm | 5.12 dBm | 6.48 dBm |
+| 0 dBm | 6.32 dBm | 7.01 dBm |
+| +2 dBm | 6.67 dBm | 7.28 dBm |
+| +4 dBm | 6.86 dBm | 7.16 dBm, 26.0 % drain efficiency |
+| +6 dBm | 6.98 dBm | 3.40 dBm |
+
+The high range holds +6 dBm at both slow corners from 0 dBm to +4 dBm of drive, and with its drain efficiency of 30 % as well from 0 dBm to +2 dBm. At tt it still gives 7.56 dBm at -6 dBm of drive.
+
+The low end is set by the input bias. The input inverter rests about 130 mV below its trip point, so that the gates stay low without a carrier, and below about -4 dBm the carrier no longer crosses the trip point every cycle. The high end is set at ss and -20 C by the input coupling. At +6 dBm the input node swings from -0.35 V to 1.92 V (driver block run at ss_cold), the junctions at that node lift its mean from 0.62 V to 0.77 V, and GB's pulses narrow until the stage before its output swings only to 0.93 V. GB then stays above 0.88 V, segment B never turns fully off, and the efficiency collapses.
 
 ## Load line
 
-TBD_LOADLINE
+The model bench's transistor run at tt (the run of `make plots`) gives the straightened dynamic load line. The stack's own device current, less C_out dV/dt with the devices' C_out of 0.264 pF (the tuning code's Eq. 2 at tt, without the drawn wiring, which carries no device current), is fitted over cycles 80 to 100. The fundamental load is 92.4 ohm at -11.6 degrees, against the tuning code's R_D of 100.7 ohm. The capacitive part that is left is current that the device current carries and Eq. 2 does not hold, such as the charge of the stack's middle node. The knee, where the channel current peaks, lies at 0.74 V and 33 mA.
 
 ## Curves
 
-The curves come from `make plots`, which reads doc/sweeps.csv and one settled acceptance run of the model bench at tt (TBD_PLOT_RUN).
+The curves come from `make plots`, which reads doc/sweeps.csv and one settled acceptance run of the model bench at tt (`signoff sim signoff/jabifa.toml model --corner tt --at range=1` into build/plots).
 
 ![Output power and drain efficiency against supply](plot_supply.png)
 
@@ -130,7 +154,13 @@ model/jabifa_pa.va models the whole amplifier in continuous-time Verilog-A for O
 
 You run it through `signoff sim signoff/jabifa.toml model --corner CORNER --at range=R`, with `--at drive=D`, `--at vdd=V` and `--at temp=T` for other points and `--at transistors=0` to skip the transistor run. The bench fits every parameter from block runs at that point: the driver into the extracted switch with its drain at VPA (input admittance, gate level, edges, duty cycle, supply currents, VCAS), the extracted switch under the driver's gate pulses with an ideal class-F drain (the cascode gate droop and the power beyond the fitted conduction), its static current over gate and drain and its drain charge over a 200 ps ramp, and the network's kit devices. It writes the fitted values to parameters.txt in its run folder.
 
-TBD_MODEL_DEPARTS
+The model runs in 0.3 s of CPU against 35 s for the transistors on the same 100-cycle harness at tt, and the whole bench with its block runs takes 74 s (the `make plots` run).
+
+Over supply and temperature, the transistor check points at tt and ss_hot agree with the model within 0.30 dB. The model departs from the transistors in three places:
+
+- In the low range it is up to 1.33 dB high (ff, -20 C). Its fit of segment A's current through the ballast is the poorer of the two (8.6 % rms against 4.4 % for segment B at tt), and no further cause was looked for.
+- Near the driver's low-drive edge (-2 dBm at the slow corners) it is 0.74 dB to 0.88 dB high.
+- Where the driver does not switch every cycle (-4 dBm at the slow corners, and +4 dBm and above at ss and -20 C) or does not switch at all (-6 dBm and below at the slow corners, -8 dBm and below at tt), the bench has no gate drive to fit and the sweep records the point as failed.
 
 ## What is not met
 

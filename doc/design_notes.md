@@ -66,6 +66,8 @@ Each note records a failure met while designing JABIFA, its cause and its fix. F
 
 **GB's duty cycle trades the supply at tt against the slow corners.** With the GB pull-down at 34, 44, 48 and 55 um the total supply at tt was 28.26, 27.31, 27.90 and 27.52 mW in one-off runs (on two networks), and ss_hot gave 6.29 dBm at 48 um and 5.99 dBm at 55 um. A shorter GB pulse also lets the drain fall before the next turn-on. GB's pull-down is 44 um.
 
+**The high range collapses at +6 dBm of drive at ss and -20 C.** In the model bench's drive sweep on the transistors (`make sweeps`, switch extracted) the high range gives 3.40 dBm with 5.7 % drain efficiency at +6 dBm, and 7.16 dBm with 26.0 % at +4 dBm, at ss, -20 C and 1.35 V. In a one-off copy of the model bench's driver block run at that point, with the driver's inner nodes saved, the input node swings from -0.35 V to 1.92 V, the junctions at that node lift its mean from 0.62 V (at 0 dBm) to 0.77 V, and GB's pulses narrow until NB peaks at 0.93 V, so XNB never pulls GB below 0.88 V and segment B conducts all cycle. This is not mended. The datasheet limits the drive to 0 dBm to +2 dBm, where every slow-corner point holds both +6 dBm and 30 % drain efficiency. A mend would keep the input node inside the rails at high drive without moving its trip margin at the low end, and has not been designed.
+
 ## Layout
 
 **Vias spilled past a resistor pad.** The bottom pad's coordinates came back reversed (via.5a). The pad helper returns sorted coordinates.
