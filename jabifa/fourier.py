@@ -18,18 +18,23 @@ class MeasurementError(Exception):
     pass
 
 
-def read_waves(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, columns=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by their lower-case names; with
+    columns given, the header must name exactly those."""
     try:
         with open(path) as handle:
-            header = handle.readline().split()
+            header = [name.lower() for name in handle.readline().split()]
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    if [name.lower() for name in header] != list(COLUMNS):
-        raise MeasurementError(f"{path}: the header is {' '.join(header) or 'empty'}, not {' '.join(COLUMNS)}")
-    if any(len(row) != len(COLUMNS) for row in rows):
-        raise MeasurementError(f"{path}: a row has not {len(COLUMNS)} columns")
+    except UnicodeDecodeError:
+        raise MeasurementError(f"{path} is no text file") from None
+    if columns is not None and header != list(columns):
+        raise MeasurementError(f"{path}: the header is {' '.join(header) or 'empty'}, not {' '.join(columns)}")
+    if not header:
+        raise MeasurementError(f"{path}: the header is empty")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasurementError(f"{path}: a row has not {len(header)} columns")
     try:
         table = np.array(rows, dtype=float)
     except ValueError:
@@ -38,6 +43,12 @@ def read_waves(path):
         raise MeasurementError(f"{path}: no samples")
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: a value is not finite")
+    return header, table
+
+
+def read_waves(path):
+    """The acceptance waves, in COLUMNS."""
+    _, table = read_table(path, COLUMNS)
     return {name: table[:, index] for index, name in enumerate(COLUMNS)}
 
 

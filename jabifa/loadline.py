@@ -29,31 +29,14 @@ class LoadLine:
 
 def read_waves(path, voltage=VOLTAGE, current=CURRENT):
     """Time, drain voltage and drain current from a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            header = [name.lower() for name in handle.readline().split()]
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path} is no text file") from None
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: the header is {' '.join(header) or 'empty'}, which does not start with time")
+    header, table = fourier.read_table(path)
+    if header[0] != "time":
+        raise MeasurementError(f"{path}: the header is {' '.join(header)}, which does not start with time")
     for name in (voltage, current):
         if name.lower() not in header:
             raise MeasurementError(f"{path}: the header {' '.join(header)} has no column {name}")
         if header.count(name.lower()) > 1:
             raise MeasurementError(f"{path}: the header {' '.join(header)} names {name} twice")
-    if any(len(row) != len(header) for row in rows):
-        raise MeasurementError(f"{path}: a row has not {len(header)} columns")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasurementError(f"{path}: a value is no number") from None
-    if table.size == 0:
-        raise MeasurementError(f"{path}: no samples")
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: a value is not finite")
     return tuple(table[:, header.index(name.lower())] for name in ("time", voltage, current))
 
 

@@ -135,16 +135,11 @@ def run_deck(folder, name, text, osdi=None):
 
 def read_columns(path, names):
     """Named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            header = [name.lower() for name in handle.readline().split()]
-            table = np.array([line.split() for line in handle if line.strip()], dtype=float)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
+    header, table = fourier.read_table(path)
     if missing := [name for name in names if name not in header]:
         raise BenchError(f"{path} lacks {', '.join(missing)}")
-    if table.ndim != 2 or len(table) < 3 or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path} holds no finite table")
+    if len(table) < 3:
+        raise BenchError(f"{path} holds too few samples")
     return {name: table[:, header.index(name)] for name in names}
 
 

@@ -148,23 +148,9 @@ def read_sweeps(path):
 def read_drain(path):
     """Columns of the drain file, on the same checks as the Fourier reader."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}") from None
-    if [name.lower() for name in header] != list(DRAIN_COLUMNS):
-        raise PlotError(f"{path}: the header is {' '.join(header) or 'empty'}, not {' '.join(DRAIN_COLUMNS)}")
-    if any(len(row) != len(DRAIN_COLUMNS) for row in rows):
-        raise PlotError(f"{path}: a row has not {len(DRAIN_COLUMNS)} columns")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise PlotError(f"{path}: a value is no number") from None
-    if table.size == 0:
-        raise PlotError(f"{path}: no samples")
-    if not np.all(np.isfinite(table)):
-        raise PlotError(f"{path}: a value is not finite")
+        _, table = fourier.read_table(path, DRAIN_COLUMNS)
+    except fourier.MeasurementError as error:
+        raise PlotError(str(error)) from None
     return {name: table[:, index] for index, name in enumerate(DRAIN_COLUMNS)}
 
 
