@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). The amplifier at typical was then reviewed in one-off runs of its acceptance deck with extra nodes saved (8 to 11), and the changed plan, with the damped driver supply, the new clamp drive and the drawn switch, got one more review by hand calculation and single-device runs (R1 to R8). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI. Figures marked CI come from CI's ``signoff run`` of this revision, with the switch extracted from its layout and the other blocks as schematics.
+The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). The amplifier at typical was then reviewed in one-off runs of its acceptance deck with extra nodes saved (8 to 11), and the changed plan, with the damped driver supply, the new clamp drive and the drawn switch, got one more review by hand calculation and single-device runs (R1 to R8). The model's drive sweep on the transistors then found one more case (S1). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI. Figures marked CI come from CI's ``signoff run`` of this revision, with the switch extracted from its layout and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,8 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - Risks the 60 s and 35 s limits
      - No change. The runs stay inside both limits, and the mismatch run on the extracted switch carries the drawn parasitics in place of the estimated wire loads, which the schematic no longer has.
      - Now: CI prints each bench's CPU time, extracted and on the schematic.
+   * - S1
+     - At +6 dBm of drive at ss, -20 C and 1.35 V the input node swings from -0.35 V to 1.92 V, its mean rises by 0.15 V, and GB stays above 0.88 V, so the high range falls to 3.40 dBm with 5.7 % drain efficiency (7.16 dBm with 26.0 % at +4 dBm).
+     - Loses the high range's efficiency above +2 dBm of drive at ss_cold
+     - Not mended. The datasheet limits the drive to 0 dBm to +2 dBm, where both slow corners hold +6 dBm and 30 % drain efficiency.
+     - make sweeps: the drive sweep on the transistors at both slow corners, in doc/sweeps.csv.
