@@ -35,7 +35,7 @@ All figures are from CI's `signoff run signoff/jabifa.toml` of this revision: th
 | High range drain efficiency, mismatch | at least 30 % | 36.0 % | ss_hot | 6.0 points |
 | Second and third harmonic, high range, mismatch | at most -25 dBc | -40.5 dBc and -34.3 dBc | ss_hot and ss_cold | 9.3 dB |
 | Peak switch and cascode Vds, high range, mismatch | at most 2.0 V | 1.20 V and 1.63 V | ss_hot and ss_cold | 0.37 V |
-| Low range output power, mismatch | -4 dBm +-3 dB | -1.18 dBm and -6.78 dBm | ff_cold and ss_hot | 0.18 dB and 0.22 dB |
+| Low range output power, mismatch | -4 dBm +-3 dB | -1.18 dBm and -6.79 dBm | ff_cold and ss_hot | 0.18 dB and 0.21 dB |
 | Second and third harmonic, low range, mismatch | at most -25 dBc | -43.1 dBc and -31.6 dBc | ss_hot | 6.6 dB |
 | Bias current after the supply ramps | at most 5 % off | 0.02 % | ff_hot | 4.98 points |
 | Bias loop gain | at most 0.9 | 0.43 | ss_cold | 0.47 |

@@ -43,7 +43,7 @@ The benches feed both supplies through 1 nH of bond wire and 0.1 ohm of pad, and
 
 Three netlists stand behind the figures, and every table says which one it shows:
 
-- Extracted: CI's `signoff run signoff/jabifa.toml` on a clean clone of 99d8db3, with the switch simulated from its layout's extraction (capacitance only) and the driver, bias and network from their schematics with junction areas and wire loads. The circuit and the layout have not changed since that run. This is what the specification's rows are judged on.
+- Extracted: CI's `signoff run signoff/jabifa.toml` on a clean clone of d268490, with the switch simulated from its layout's extraction (capacitance only) and the driver, bias and network from their schematics with junction areas and wire loads. This is what the specification's rows are judged on.
 - Schematic: the same CI run's CPU-time run, at tt only, with the switch's schematic. The network is tuned for the extracted drain, so the schematic is slightly detuned.
 - Model: the Verilog-A model (model/jabifa_pa.va) with its parameters fitted at each point, from the `make sweeps` run of e592b69 (doc/sweeps.csv and doc/model_corners.csv), which took 34 min of wall time with seven simulations at a time, 20 min of it for the model's 168 points.
 
