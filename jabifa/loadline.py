@@ -60,17 +60,22 @@ def straighten(time, voltage, current, c_out):
         raise MeasurementError("the time, voltage and current columns differ in length")
     if not math.isfinite(c_out) or c_out < 0:
         raise MeasurementError(f"C_out of {c_out!r} F is no capacitance")
+    return current - c_out * derivative(time, voltage)
+
+
+def derivative(time, signal):
+    """Time derivative of a signal sampled uniformly over whole carrier cycles."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
     _cycles(time)
 
     # Differentiate in the spectrum, which is exact for a periodic signal below the Nyquist
     # frequency. The Nyquist bin is dropped, because its derivative lies between the samples.
-    spectrum = np.fft.rfft(voltage)
+    spectrum = np.fft.rfft(signal)
     span = len(time) * np.diff(time).mean()
     spectrum *= 2j * np.pi * np.arange(len(spectrum)) / span
     if len(time) % 2 == 0:
         spectrum[-1] = 0
-    slope = np.fft.irfft(spectrum, n=len(time))
-    return current - c_out * slope
+    return np.fft.irfft(spectrum, n=len(time))
 
 
 def phasor(signal, cycles):

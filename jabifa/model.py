@@ -414,10 +414,7 @@ def loss_resistance(setting, values, settled):
     measured = float(np.mean(drain * current))
     conduction = float(np.mean(drain * segment_current(parameters, gate, drain)))
 
-    # differentiate the periodic drain in the spectrum
-    spectrum = np.fft.rfft(drain)
-    spectrum *= 2j * np.pi * np.fft.rfftfreq(len(drain), PERIOD / 64)
-    slope = np.fft.irfft(spectrum, n=len(drain))
+    slope = loadline.derivative(settled["time"], drain)
     capacitance = values["c_off"] + 0.5 * values["c_middle"] * (1 - np.tanh((drain - values["v_knee"]) / values["v_width"]))
     charging = capacitance * slope
     excess = measured - conduction

@@ -87,7 +87,7 @@ def test_wrong_capacitance_or_current_is_caught(c_out, scale):
 
 # Deliberate test bug, applied to a copy of the module: the capacitive current is added to the
 # device current where it should be taken off, as a swapped sign of dV/dt would do.
-SWAPPED_SIGN = ("return current - c_out * slope", "return current + c_out * slope")
+SWAPPED_SIGN = ("return current - c_out * derivative(time, voltage)", "return current + c_out * derivative(time, voltage)")
 
 
 def test_swapped_derivative_sign_is_caught(tmp_path):

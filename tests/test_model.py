@@ -114,7 +114,7 @@ def forced(excess_conductance=0.0, charge=True):
     current = model.segment_current(parameters, gate, drain) + excess_conductance * (drain - drain.mean())
     if charge:
         current = current + capacitance * slope
-    settled = {"v(gb)": gate, "v(drain_b)": drain, "i(vsense_b)": current}
+    settled = {"time": time, "v(gb)": gate, "v(drain_b)": drain, "i(vsense_b)": current}
     return values, settled, capacitance * slope, float(np.mean(drain * excess_conductance * (drain - drain.mean())))
 
 

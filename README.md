@@ -40,7 +40,7 @@ All figures are from CI's `signoff run signoff/jabifa.toml` of this revision: th
 | Bias current after the supply ramps | at most 5 % off | 0.02 % | ff_hot | 4.98 points |
 | Bias loop gain | at most 0.9 | 0.43 | ss_cold | 0.47 |
 | PAE, high range (stretch) | at least 40 % | 28.1 % | tt | missed by 11.9 points |
-| Low range drain efficiency (stretch) | at least 15 % | 8.5 % | ss_hot | missed by 6.5 points |
+| Low range drain efficiency (stretch) | at least 15 % | 8.4 % | ss_hot | missed by 6.6 points |
 | Model against transistors, high range output power | at most 0.5 dB | 0.04 dB | tt | 0.46 dB |
 
 The project adds rows of its own, which hold the devices that the specification's rows do not name:
@@ -85,7 +85,7 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 | switch_b_half_width.patch | Segment B's switch drawn at half width, in the schematic and the layout alike, so LVS still matches | pout_high at ss_hot (5.45 dBm) |
 | cascode_gate_open.patch (signoff/jabifa_switch.toml) | Cascode B's gate rows cut short of their spine in the layout | LVS |
 
-The half-width switch moves the figures that the model takes from its block runs. In a run of the model bench at tt on a copy with the patch applied, against the run of `make plots`, segment B's on-resistance at 0.1 V rises from 6.1 ohm to 9.4 ohm, its fitted channel factor k_b falls from 0.49 A/V^2 to 0.22 A/V^2, the drain's middle-node capacitance from 0.75 pF to 0.62 pF and the driver's supply current from 5.33 mA to 4.59 mA. The model follows the transistors there (8.41 dBm against 8.33 dBm), so model_pout does not see the slip, and the high range at ss_hot does.
+The half-width switch moves the figures that the model takes from its block runs. In a run of the model bench at tt on a copy with the patch applied, against the run of `make plots`, segment B's on-resistance at 0.1 V rises from 6.1 ohm to 9.4 ohm, its fitted channel factor k_b falls from 0.49 A/V^2 to 0.22 A/V^2, the drain's middle-node capacitance from 0.75 pF to 0.62 pF and the driver's supply current from 5.33 mA to 4.59 mA. The model follows the transistors (switch extracted) there, 8.41 dBm against 8.33 dBm, so model_pout does not see the slip, and the high range at ss_hot does.
 
 ## Files
 

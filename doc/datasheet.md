@@ -104,11 +104,11 @@ The drain efficiency of the high range agrees within 1.7 points at every corner.
 
 ## The two ranges
 
-In the high range both segments switch, and segment B carries most of the current through its 6.5 ohm stack (tt). Pull RANGE low and the driver holds GB low, so segment A alone drives the network through its ballast: the output falls by about 12 dB and the harmonics stay at least 32 dB down. The low range spans -6.56 dBm to -1.27 dBm over the corners, and -6.79 dBm to -1.18 dBm over the mismatch samples, inside its -4 dBm +-3 dB window with 0.21 dB and 0.18 dB to spare. Most of that spread comes from the supply and the ballast's resistor corner. RANGE was simulated only as a static level, so change it while the carrier is off.
+In the high range both segments switch, and segment B carries most of the current through its 6.5 ohm stack (tt). Pull RANGE low and the driver holds GB low, so segment A alone drives the network through its ballast: the output falls by about 12 dB and the harmonics stay at least 32 dB down (extracted, tables above). The low range spans -6.56 dBm to -1.27 dBm over the corners, and -6.79 dBm to -1.18 dBm over the mismatch samples, inside its -4 dBm +-3 dB window with 0.21 dB and 0.18 dB to spare. Most of that spread comes from the supply and the ballast's resistor corner. RANGE was simulated only as a static level, so change it while the carrier is off.
 
 ## Idle and start-up
 
-With no carrier, both gates rest low and the stage draws no drain current: the rails draw 308 uA at tt and 1.5 V, from 83 uA (ss, -20 C, 1.35 V) to 698 uA (ff, 85 C, 1.65 V), nearly all of it from VDD for the driver's input stage and the bias, while VPA draws under 10 nA. When the supplies ramp in 10 us or in 10 ns, the bias reaches its operating point within 0.04 %, and the switch and cascode see at most 1.36 V and 1.45 V. During the ramp the gates can rise to 0.40 V at ff and 85 C (at 1.35 V) before the power-up hold wins, against the project's aim of 0.3 V. No stack device is above threshold there. One carrier period after the carrier stops, both gates are below 10 mV.
+The figures of this section come from CI's startup and acceptance benches (switch extracted). With no carrier, both gates rest low and the stage draws no drain current: the rails draw 308 uA at tt and 1.5 V, from 83 uA (ss, -20 C, 1.35 V) to 698 uA (ff, 85 C, 1.65 V), nearly all of it from VDD for the driver's input stage and the bias, while VPA draws under 10 nA. When the supplies ramp in 10 us or in 10 ns, the bias reaches its operating point within 0.04 %, and the switch and cascode see at most 1.36 V and 1.45 V. During the ramp the gates can rise to 0.40 V at ff and 85 C (at 1.35 V) before the power-up hold wins, against the project's aim of 0.3 V. No stack device is above threshold there. One carrier period after the carrier stops, both gates are below 10 mV.
 
 ## Input drive
 
@@ -130,7 +130,7 @@ The low end is set by the input bias. The input inverter rests about 130 mV belo
 
 ## Load line
 
-The model bench's transistor run at tt (the run of `make plots`) gives the straightened dynamic load line. The stack's own device current, less C_out dV/dt with the devices' C_out of 0.264 pF (the tuning code's Eq. 2 at tt, without the drawn wiring, which carries no device current), is fitted over cycles 80 to 100. The fundamental load is 92.4 ohm at -11.6 degrees, against the tuning code's R_D of 100.7 ohm. The capacitive part that is left is current that the device current carries and Eq. 2 does not hold, such as the charge of the stack's middle node. The knee, where the channel current peaks, lies at 0.74 V and 33 mA.
+The model bench's transistor run at tt (the run of `make plots`, switch extracted) gives the straightened dynamic load line. The stack's own device current, less C_out dV/dt with the devices' C_out of 0.264 pF (the tuning code's Eq. 2 at tt, without the drawn wiring, which carries no device current), is fitted over cycles 80 to 100. The fundamental load is 92.4 ohm at -11.6 degrees, against the tuning code's R_D of 100.7 ohm. The capacitive part that is left is current that the device current carries and Eq. 2 does not hold, such as the charge of the stack's middle node. The knee, where the channel current peaks, lies at 0.74 V and 33 mA.
 
 ## Curves
 

@@ -104,6 +104,8 @@ The figures below come from runs of the model bench (jabifa/model.py) at tt and 
 
 ## Benches
 
+**The first load line read 0 ohm at -90 degrees.** The stack current summed each finger's [id] with a sign taken from the terminal that sits at D, so the fingers drawn with D as their source were subtracted. ngspice gives a BSIM4 device's [id] toward whichever terminal conducts as its drain (a single-device run gave the same +1.25 mA with the finger drawn either way round), so the two orientations cancelled. The model bench now adds every finger at D and at segment A's cascode drain alike.
+
 **Measurements evaluated twice.** `.meas` lines ran once in the transient and again after `linearize`, on a different plot. The measurements now sit in the control block and run on the transient plot.
 
 **A greater-than sign truncated the deck.** In an ngspice control block `>` is output redirection. The comparisons use `gt` and `lt`.
