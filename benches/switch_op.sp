@@ -5,7 +5,8 @@
 * off state, drain at VPA
 vdrain drain 0 {vdd}
 vcas vcas 0 {vdd}
-xoff drain 0 0 vcas 0 jabifa_switch
+venable en 0 {vdd}
+xoff drain 0 0 vcas en 0 jabifa_switch
 
 .control
 op

@@ -11,9 +11,10 @@
 vgate_b gb 0 {vdd}
 vgate_a ga 0 0
 vcas vcas 0 {vcas_low}
+venable en 0 {vdd}
 idrain 0 d {idrain}
 vlevel level 0 {idrain}
-xdut d ga gb vcas 0 jabifa_switch
+xdut d ga gb vcas en 0 jabifa_switch
 
 .control
 op

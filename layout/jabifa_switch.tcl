@@ -16,6 +16,7 @@ set size(XCG)  {w 24 l 10.67}
 set size(XRGU) {w 0.35 l 20.6}
 set size(XRGD1) {w 0.35 l 42.6}
 set size(XRGD2) {w 0.35 l 42.6}
+set size(XEN)  {w 2 l 0.15 nf 1}
 
 # Spacing and strap sizes (um)
 # The kit carries no current-density rule; the straps use the aluminium
@@ -211,7 +212,7 @@ set y_bal [expr {$y_c + [guard_y XCA nfet_01v8] + $gap + [res_half_height XBAL]}
 set y_d [expr {max($y_bal + [res_half_height XBAL], $y_pa + [guard_y XPA pfet_01v8], $y_pb + [guard_y XPB pfet_01v8]) + 0.5}]
 set y_bus_top [expr {$y_d + $bus_height}]
 
-# Rows above the D bus: clamp_gate bar, XCG with XRGU beside it, then XRGD1 and XRGD2
+# Rows above the D bus: clamp_gate bar, XCG with XRGU beside it, then XRGD1 and XRGD2 with XEN at their left
 set y_bar [expr {$y_bus_top + 0.4}]
 set y_bar_top [expr {$y_bar + 0.8}]
 # capm.11 keeps the MIM 2.68 um from the unrelated metal3 of the D bus
@@ -219,6 +220,10 @@ set y_cg [expr {$y_bus_top - 0.04 + 2.7 + [dict get $size(XCG) l] / 2.0}]
 set y_rd1 [expr {$y_cg + [dict get $size(XCG) l] / 2.0 + 0.2 + 0.6 + 1.005}]
 set y_rd2 [expr {$y_rd1 + 2.01 + 0.5}]
 set y_top [expr {$y_rd2 + 1.005 + 0.5}]
+
+# Centre XEN 0.5 um under XRGD2, so that its drain strip (1.0 um either side) spans the pad row and its psdm
+# (1.995 um either side) stays under the top of the outline
+set y_en [expr {$y_rd2 - 0.5}]
 
 # Place the segment B stack, each switch under its own cascode
 device XSB nfet_01v8 $x_b $y_s viagb 100
@@ -256,7 +261,11 @@ set x_tab [expr {$x_cg + [dict get $size(XCG) w] / 2.0 + 0.93}]
 set x_ru [expr {$x_vcas + $net_spine / 2.0 - [res_pad_offset XRGU 1.08]}]
 set x_ru [expr {max($x_ru, $x_tab + 1.6 + 0.4 + [res_half_length XRGU])}]
 device XRGU res_high_po_0p35 $x_ru $y_cg orient 90
-set x_rd [expr {2.4 + [res_half_length XRGD1]}]
+
+# Place the divider's cut-off switch just right of the metal4 VSS spine (x 0.5 um to 2.0 um), and the divider's far end beyond it
+set x_en [expr {2.0 + $gap + [guard_x XEN nfet_01v8]}]
+device XEN nfet_01v8 $x_en $y_en viagl 100
+set x_rd [expr {$x_en + [guard_x XEN nfet_01v8] + $gap + [res_half_length XRGD1]}]
 device XRGD1 res_high_po_0p35 $x_rd $y_rd1 orient 90
 device XRGD2 res_high_po_0p35 $x_rd $y_rd2 orient 90
 
@@ -409,19 +418,31 @@ rect metal1 $dx1 $y_bar [expr {$dx1 + 1.0}] $dy2
 lassign [lying_pad XRGD1 right] dx1 dy1 dx2 dy2
 rect metal1 [expr {$dx2 - 1.0}] $dy1 $dx2 [expr {$y_rd2 + 0.125}]
 
-# XRGD2: far end to a metal4 VSS spine up the left edge of the cell
+# XRGD2: far end across to XEN's drain strip
+# The generator's strips are 0.23 um of metal1 from 0.105 um to 0.335 um either side of the gate.
 lassign [lying_pad XRGD2 left] dx1 dy1 dx2 dy2
-rect metal1 0.5 [expr {$y_rd2 - 0.4}] $dx2 [expr {$y_rd2 + 0.4}]
-via_stack {via1 via2 via3} 0.6 [expr {$y_rd2 - 0.3}] 1.9 [expr {$y_rd2 + 0.3}]
+rect metal1 [expr {$x_en + 0.105}] [expr {$y_rd2 - 0.4}] $dx2 [expr {$y_rd2 + 0.4}]
+
+# XEN: source strip and guard ring to a metal4 VSS spine up the left edge of the cell
+rect metal1 0.5 [expr {$y_en - 0.4}] [expr {$x_en - 0.105}] [expr {$y_en + 0.4}]
+via_stack {via1 via2 via3} 0.6 [expr {$y_en - 0.3}] 1.9 [expr {$y_en + 0.3}]
 via_area via3 0.6 0.3 1.9 [expr {$bus_height - 0.3}]
-rect metal4 0.5 0.2 2.0 [expr {$y_rd2 + 0.4}]
+rect metal4 0.5 0.2 2.0 [expr {$y_en + 0.4}]
+
+# XEN: gate pad (1.16 um to 1.39 um above the centre) up to the EN port at the top edge
+# A 0.8 um riser keeps 0.16 um from the ends of the strips below and 0.275 um from the guard ring's metal1.
+set en_bottom [expr {$y_en + 1.16}]
+
+# Widen XEN's lower gate pad to 0.5 um, since the generator's 0.29 um by 0.23 um is under met1.6's 0.083 um2
+rect metal1 [expr {$x_en - 0.25}] [expr {$y_en - 1.39}] [expr {$x_en + 0.25}] [expr {$y_en - 1.16}]
 
 # Label the ports
 port_label D metal3 0.5 $y_d [expr {$x_right - 0.5}] $y_bus_top 1
 port_label GA metal1 $x_ga $y_bottom [expr {$x_ga + $gate_spine}] [expr {$y_bottom + 1.0}] 2
 port_label GB metal1 $x_gb $y_bottom [expr {$x_gb + $gate_spine}] [expr {$y_bottom + 1.0}] 3
 port_label VCAS metal4 $x_vcas $y_bottom [expr {$x_vcas + $net_spine}] [expr {$y_bottom + 1.0}] 4
-port_label VSS metal3 0.5 0 [expr {$x_right - 0.5}] $bus_height 5
+port_label EN metal1 [expr {$x_en - 0.4}] $en_bottom [expr {$x_en + 0.4}] $y_top 5
+port_label VSS metal3 0.5 0 [expr {$x_right - 0.5}] $bus_height 6
 
 # Label the inner nets that the benches probe
 foreach {net x y} [list sb $x_b [expr {($y_s + $y_c) / 2.0}] sa $x_a [expr {($y_s + $y_c) / 2.0}] \
@@ -433,6 +454,8 @@ foreach {net x y} [list sb $x_b [expr {($y_s + $y_c) / 2.0}] sa $x_a [expr {($y_
 
 box [format %.3fum 20] [format %.3fum [expr {$y_bar + 0.4}]] [format %.3fum 20] [format %.3fum [expr {$y_bar + 0.4}]]
 label clamp_gate FreeSans 0.3 0 0 0 c metal1
+box [format %.3fum [expr {$x_en + 1.5}]] [format %.3fum $y_rd2] [format %.3fum [expr {$x_en + 1.5}]] [format %.3fum $y_rd2]
+label clamp_foot FreeSans 0.3 0 0 0 c metal1
 
 # Check and write
 select top cell

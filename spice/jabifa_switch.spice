@@ -1,5 +1,5 @@
 * JABIFA output switch
-.subckt jabifa_switch D GA GB VCAS VSS
+.subckt jabifa_switch D GA GB VCAS EN VSS
 
 * Junction areas: nf fingers of width wf = w/nf on 0.29 um diffusion strips,
 * drain on nf/2 strips and source on nf/2+1, so ad = nf/2*wf*0.29,
@@ -26,7 +26,12 @@ XRB VCAS gcb VSS sky130_fd_pr__res_high_po w=5 l=6.4 $ about 500 ohm, gate time 
 XCG D clamp_gate sky130_fd_pr__cap_mim_m3_1 w=24 l=10.67 $ 0.52 pF, six times the clamps' gates, so clamp_gate follows about 0.9 of D
 XRGU VCAS clamp_gate VSS sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm, with XRGD1 and XRGD2 sets 0.8 VCAS for 16 uA
 XRGD1 clamp_gate clamp_tap VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, half of the lower leg, so that each half lies along the D bus
-XRGD2 clamp_tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, 8 ns with XCG, twenty periods of the carrier
+XRGD2 clamp_tap clamp_foot VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, 8 ns with XCG, twenty periods of the carrier
+
+* divider cut-off
+* With EN low the divider carries no current and clamp_gate rests at VCAS, so
+* the clamps stay off while the bias block holds VCAS at the supply.
+XEN clamp_foot EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.75 kohm on at ss 85 C 1.35 V, under 1 % of the 80 kohm lower leg. Standard threshold, so about 90 pA off at ff 85 C 1.65 V
 
 * segment A ballast
 * R_bal = 345.8/(w+0.156) + 325*(l+0.247)/w ohm at tt (w and l in um),
