@@ -27,7 +27,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export MKL_NUM_THREADS := 1
 
-.PHONY: sim check test tune crossings layout layout-png sweeps plots clean
+.PHONY: sim check test tune crossings layout layout-png sweeps plots plot-enable clean
 
 sim:
 	$(SIGNOFF) sim signoff/jabifa.toml acceptance --corner tt --at range=1,0
@@ -35,11 +35,17 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, since the drawn switch's checks are
+# mostly single-threaded, and each one's output is printed whole in turn.
 check: test layout
-	@status=0; \
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/check_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  cat build/check_$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
@@ -108,11 +114,21 @@ sweeps: layout
 # model bench at tt, whose transistor run holds waves.txt and drain.txt
 PLOT_RUN := build/plots/spec/model/tt_range_1.0
 
-plots: layout-png
+# The wake-up and shutdown curves come from one enable run at the corner
+# whose wake-up is slowest in CI.
+ENABLE_CORNER := ss_cold
+ENABLE_RUN := build/plots_enable/spec/enable/$(ENABLE_CORNER)_range_1.0_vdd_1.35
+
+plots: layout-png plot-enable
 	$(SIGNOFF) sim signoff/jabifa.toml model --corner tt --at range=1 -j 1 --out build/plots > build/plots.log 2>&1 \
 	  || (cat build/plots.log; exit 1)
 	$(PYTHON) -m jabifa.plots doc/sweeps.csv $(PLOT_RUN)/transistors --out doc \
 	  --c-out-pf $$(sed -n 's/^load_c_out_pf = //p' $(PLOT_RUN)/command.log)
+
+plot-enable: layout
+	$(SIGNOFF) sim signoff/jabifa.toml enable --corner $(ENABLE_CORNER) --at range=1 --at vdd=1.35 -j 1 --out build/plots_enable \
+	  > build/plots_enable.log 2>&1 || (cat build/plots_enable.log; exit 1)
+	$(PYTHON) -m jabifa.enableplot $(ENABLE_RUN) --out doc/plot_enable.png
 
 clean:
 	rm -rf build spec

@@ -17,12 +17,18 @@ rvdd vdd_wire vdd 0.1
 * range pin from the battery rail
 vrange range_pin 0 {range*vdd}
 
+* enable pin from the battery rail through 1 kohm, high from the start unless
+* a deck sets en_start=0; it rises at en_rise and falls at en_fall with 50 ps edges
+.param en_start=1 en_rise=1p en_fall=1 en_edge=50p
+ven en_source 0 pwl(0 {en_start*vdd} {en_rise} {en_start*vdd} {en_rise+en_edge} {vdd} {en_fall} {vdd} {en_fall+en_edge} 0)
+ren en_source en 1k
+
 * carrier, cancelled by a second source at the stop
 vrf carrier 0 sin(0 {amplitude} 2.45g 0 0 0)
 vstop carrier_end carrier sin(0 {-amplitude} 2.45g {stop_time} 0 0)
 rsource carrier_end rfin 50
 
-xdut vpa vdd 0 rfin range_pin rfout jabifa_top
+xdut vpa vdd 0 rfin range_pin en rfout jabifa_top
 rload rfout 0 50
 
 * Constant sources hand the timing parameters to the control block, which

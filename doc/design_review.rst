@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). The amplifier at typical was then reviewed in one-off runs of its acceptance deck with extra nodes saved (8 to 11), and the changed plan, with the damped driver supply, the new clamp drive and the drawn switch, got one more review by hand calculation and single-device runs (R1 to R8). The model's drive sweep on the transistors then found one more case (S1). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI. Figures marked CI come from CI's ``signoff run`` of this revision, with the switch extracted from its layout and the other blocks as schematics.
+The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). The amplifier at typical was then reviewed in one-off runs of its acceptance deck with extra nodes saved (8 to 11), and the changed plan, with the damped driver supply, the new clamp drive and the drawn switch, got one more review by hand calculation and single-device runs (R1 to R8). The model's drive sweep on the transistors then found one more case (S1). The power-down plan was reviewed by reading and hand calculation against the netlists of that time (P1 to P5). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI. Figures marked CI come from CI's ``signoff run`` of this revision, with the switch extracted from its layout and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,29 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - Loses the high range's efficiency above +2 dBm of drive at ss_cold
      - Not mended. The datasheet limits the drive to 0 dBm to +2 dBm, where both slow corners hold +6 dBm and 30 % drain efficiency.
      - make sweeps: the drive sweep on the transistors at both slow corners, in doc/sweeps.csv.
+   * - P1
+     - A hold at IN becomes a supply path. With IN held at VSS in power-down, VDDI feeds the replica's diode-connected PMOS, R and the 4.3 kohm feedback resistor into the hold, about 90 uA at ss_cold and 190 uA at ff_hot.
+     - Blocks powerdown_current at every corner
+     - A 3200 um header of 0.2 um cuts VDDI in power-down and a pull-down empties it, so neither the replica nor the chain has a supply. IN is tied to VSS only through XRFB, once VDDI is down. Every PMOS of the enable logic that is off in power-down is 0.2 um long, since pfet_01v8 at 0.15 um leaks about 20 nA/um at ff and 85 C.
+     - Now: powerdown_current at every corner, 0.4 nA (ss_cold) to 0.108 uA (ff_hot) in CI.
+   * - P2
+     - The carrier drives IN below VSS in power-down. XCIN is 110 ohm at f0, so with a hold of a few hundred ohm IN swings about 0.5 V around VSS at 0 dBm, and with VDDI up the input inverter's oxide sees 2.18 V to 2.3 V.
+     - Device stress that no row sees
+     - VDDI is cut, so no device at IN has a terminal near the supply. A 30 ohm hold was tried and dropped, because its own gate oxide, at VDD, saw VDD plus IN's swing, and its drain loaded IN in normal operation. IN's weak hold through XRFB waits until VDDI has fallen below about half the supply, so IN never swings about VSS while VDDI is up.
+     - Now: project row pd_oxide, every driver transistor with +6 dBm at RFIN in power-down, both supply ends, every corner: 1.78 V at ff_cold 1.65 V in CI.
+   * - P3
+     - Shutdown cuts a pulse at full current. If EN forces the gates low while GB is high near the 80 mA peak, the network charges D's 0.43 pF at about 0.19 V/ps.
+     - Blocks enable_vds
+     - EN, with READY, blocks only the start of a pulse, at ZB through the range gate's footer and at ZA through a series NMOS. Neither node has a pull-up of its own, so a pulse that has started runs to its end, and the bias, the header and VCAS let go over nanoseconds behind it. A latch clocked by Y was tried and dropped, because its window landed late at ss_cold and one more pulse got through. The gate pull-downs act only once VDDI is down.
+     - Now: project rows shutdown_vds and shutdown_gate_off at ss_cold and ff_cold 1.65 V at eight phases of EN's fall (1.953 V, at the carrier's start, and 9 mV in CI), and gate_off on the enable bench at every corner (10 mV).
+   * - P4
+     - The gates are released before VCAS is up. The hold released about 60 ns after IDRV starts, while VCAS's 3.6 pF needed 100 ns or more, and the first pulses saw 0.6 V to 1.0 V on the cascode gates. Pulling VCAS to VSS at shutdown would overstress the cascode's gate-drain.
+     - Blocks enable_vds
+     - VCAS is held at VDD in power-down. A unit of the bias mirror against a 150 kohm reference says when the bias is valid, which ends the start-up kick and lets the VCAS hold go, a latch keeps the kick from firing again until EN falls, and READY is taken from that hold's own gate, so the driver's chain starts only after the hand-over. The clamp divider is cut in power-down and rejoins with EN.
+     - Now: enable_vds at every corner at 1.65 V, 1.976 V at ss_cold in CI (listed against the plan's 1.9 V as enable_vds_target), and wakeup_time at every corner, 27.3 ns at most.
+   * - P5
+     - The enable bench is shorter than its limit. With a 500 ns limit the bench would need about 1,350 cycles, beyond the CI budget.
+     - A check that cannot run within CI
+     - The wake-up limit is 300 ns, the bench holds EN high for 340 ns, and the stack row runs at 1.65 V only. The wake-up takes 27.3 ns at the slowest corner, so the bench's settled window lies far inside EN's high time.
+     - Now: the enable bench at every corner and at 1.65 V, with its CPU time printed by CI.
+

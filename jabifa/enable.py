@@ -15,6 +15,9 @@ WAKE_DB = 1.0
 POWER_DOWN_START = 2e-9
 POWER_DOWN_CYCLES = 20
 
+# EN is a CMOS level from the battery rail, so a high level under the lowest rail less margin is no EN at all
+EN_HIGH_MIN = 1.2
+
 
 def read_waves(path):
     """The enable bench's waves, in COLUMNS."""
@@ -29,7 +32,10 @@ def edges(time, enable):
         raise MeasurementError("EN never goes high")
 
     # take the high level as the median of the high samples, so ringing does not move the threshold
-    threshold = np.median(enable[enable > peak / 2]) / 2
+    level = np.median(enable[enable > peak / 2])
+    if level < EN_HIGH_MIN:
+        raise MeasurementError(f"EN's high level is {level:.3f} V, under {EN_HIGH_MIN} V")
+    threshold = level / 2
     high = enable > threshold
     changes = np.flatnonzero(high[1:] != high[:-1])
     rises = [index for index in changes if high[index + 1]]

@@ -5,10 +5,10 @@
 .include "jabifa_bias.spice"
 .include "jabifa_network.spice"
 
-.subckt jabifa_top VPA VDD VSS RFIN RANGE RFOUT
-xdriver RFIN RANGE IDRV GA GB VDD VSS jabifa_driver
-xswitch D GA GB VCAS VSS jabifa_switch
-xbias VDD VSS IDRV VCAS jabifa_bias
+.subckt jabifa_top VPA VDD VSS RFIN RANGE EN RFOUT
+xdriver RFIN RANGE EN READY IDRV GA GB RUN VDD VSS jabifa_driver
+xswitch D GA GB VCAS RUN VSS jabifa_switch
+xbias VDD VSS IDRV VCAS RUN READY jabifa_bias
 xnetwork VPA D RFOUT VSS jabifa_network
 
 * wire loads between blocks
@@ -16,4 +16,6 @@ cwire_ga GA VSS 20f
 cwire_gb GB VSS 30f
 cwire_idrv IDRV VSS 5f
 cwire_vcas VCAS VSS 10f
+cwire_run RUN VSS 10f
+cwire_ready READY VSS 5f
 .ends jabifa_top

@@ -139,3 +139,10 @@ def test_main_prints_the_figures(tmp_path, capsys, monkeypatch):
     assert [line.split(" = ")[0] for line in lines] == ["settled_dbm", "wake_ns", "overshoot_db", "pd_out_dbm",
                                                         "en_rise_ns", "en_fall_ns"]
     assert f"settled_dbm = {SETTLED_DBM:.2f}" in lines[0]
+
+
+def test_weak_enable_level_fails(tmp_path):
+    waves = enable.read_waves(write_run(tmp_path / "enable.txt"))
+    waves["v(en)"] = 0.2 * waves["v(en)"]
+    with pytest.raises(enable.MeasurementError, match="high level"):
+        enable.measure(waves)

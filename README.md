@@ -1,18 +1,21 @@
 # JABIFA
 
-JABIFA is a 2.45 GHz class-F power amplifier IP on SKY130 for the Bluetooth Low Energy radio of a wearable patch. It delivers at least +6 dBm into a 50 ohm antenna from a battery rail of 1.35 V to 1.65 V, from -20 C to 85 C, with no trim. The RANGE pin selects the high range or the low range (-4 dBm +-3 dB). Every block is a hand-written SPICE subcircuit on the SKY130 devices, simulated in ngspice, and the switch stage is drawn in Magic and simulated from its extraction.
+JABIFA is a 2.45 GHz class-F power amplifier IP on SKY130 for the Bluetooth Low Energy radio of a wearable patch. It delivers at least +6 dBm into a 50 ohm antenna from a battery rail of 1.35 V to 1.65 V, from -20 C to 85 C, with no trim. The RANGE pin selects the high range or the low range (-4 dBm +-3 dB), and the EN pin powers it down to a fraction of a microampere and wakes it within 30 ns. Every block is a hand-written SPICE subcircuit on the SKY130 devices, simulated in ngspice, and the switch stage is drawn in Magic and simulated from its extraction.
 
 ```
             VDD                                      VPA
              |                                        |
  RFIN --Cin--+--[ jabifa_driver ]--GA-----+     [ jabifa_network ]
- (50 ohm)        |        \--GB--+        |      choke, 2f0 trap, 3f0 tank,
- RANGE ----------+               |        |      L-match, DC block
-                 | IDRV    [ jabifa_switch: A and B ]--D------------- RFOUT
-            [ jabifa_bias ]--VCAS--/                               (50 ohm)
+ (50 ohm)        |    |   \--GB--+        |      choke, 2f0 trap, 3f0 tank,
+ RANGE ----------+    |          |        |      L-match, DC block
+ EN -------------+    | RUN [ jabifa_switch: A and B ]--D------------- RFOUT
+                 | IDRV, READY   |                                  (50 ohm)
+            [ jabifa_bias ]--VCAS--/
 ```
 
 The carrier is AC-coupled into an inverter that is biased from a replica just below its trip point, and a chain of paired stages squares it and drives the gates of two cascoded switch segments. The driver runs from its own rail behind a damped RC filter, so its edge currents do not ring the supply. In the low range RANGE holds segment B off, and segment A alone drives the load through its ballast resistor. Each cascode gate follows the drain through the cascode's overlap capacitance, and a PMOS clamp holds it at VCAS while the stack conducts. The clamps' gates follow the drain through a MIM onto a node biased at 0.8 VCAS, which keeps their oxide under 2 V. The output network shorts 2f0 and opens 3f0 at the drain with the drawn stage's output capacitance absorbed, and matches the drain load to 50 ohm. With no carrier both gates rest low and the stage draws no drain current.
+
+EN low powers the amplifier down. A header cuts the driver's rail and empties it, the bias pulls its mirror gate to VDD, holds VCAS at VDD and raises no READY, the clamp divider is cut, and GA and GB are held at VSS once the driver's rail is down. A carrier at RFIN then moves nothing at the output. EN high starts the bias with a kick that lasts until a unit of its mirror outpulls a reference resistor, the VCAS hold then lets go, and READY, taken from that hold's own gate, lets the chain's first pulses through. EN only blocks the start of a gate pulse, at the first stage after the range gate, and a pulse that has started runs to its end, so the last pulse is never cut.
 
 The datasheet, doc/datasheet.md, gives the results per corner, the model, the input drive range, the sweeps and what is not met.
 
@@ -22,41 +25,50 @@ All figures are from CI's `signoff run signoff/jabifa.toml` of this revision: th
 
 | Row | Limit | Worst figure | Where | Margin |
 |---|---|---|---|---|
-| High range output power | at least 6 dBm | 6.32 dBm | ss_hot | 0.32 dB |
-| High range output power at tt | at least 6 dBm | 8.89 dBm | tt | 2.89 dB |
-| Low range output power | -4 dBm +-3 dB | -1.27 dBm and -6.56 dBm | ff_cold and ss_hot | 0.27 dB and 0.44 dB |
-| High range drain efficiency | at least 30 % | 37.9 % | ss_hot | 7.9 points |
-| Second harmonic, high and low range | at most -25 dBc | -42.6 dBc and -45.0 dBc | ss_hot | 17.6 dB |
-| Third harmonic, high and low range | at most -25 dBc | -37.9 dBc and -32.4 dBc | ff_cold and ss_cold | 7.4 dB |
+| High range output power | at least 6 dBm | 6.27 dBm | ss_hot | 0.27 dB |
+| High range output power at tt | at least 6 dBm | 8.88 dBm | tt | 2.88 dB |
+| Low range output power | -4 dBm +-3 dB | -1.26 dBm and -6.43 dBm | ff_cold and ss_hot | 0.26 dB and 0.57 dB |
+| High range drain efficiency | at least 30 % | 37.5 % | ss_hot | 7.5 points |
+| Second harmonic, high and low range | at most -25 dBc | -42.7 dBc and -46.8 dBc | ss_hot | 17.7 dB |
+| Third harmonic, high and low range | at most -25 dBc | -37.9 dBc and -31.3 dBc | ff_cold and ss_cold | 6.3 dB |
 | Peak switch Vds, both ranges, 1.35 V and 1.65 V | at most 2.0 V | 1.89 V | ff_cold 1.65 V, high range | 0.11 V |
 | Peak cascode Vds, both ranges, 1.35 V and 1.65 V | at most 2.0 V | 1.95 V | ss_cold 1.65 V, high range | 0.05 V |
-| Total supply power, high range | at most 28 mW | 27.3 mW | tt | 0.7 mW |
-| High range output power, 40 mismatch samples | at least 5 dBm | 5.47 dBm | ss_hot | 0.47 dB |
-| High range drain efficiency, mismatch | at least 30 % | 36.0 % | ss_hot | 6.0 points |
-| Second and third harmonic, high range, mismatch | at most -25 dBc | -40.5 dBc and -34.3 dBc | ss_hot and ss_cold | 9.3 dB |
-| Peak switch and cascode Vds, high range, mismatch | at most 2.0 V | 1.20 V and 1.63 V | ss_hot and ss_cold | 0.37 V |
-| Low range output power, mismatch | -4 dBm +-3 dB | -1.18 dBm and -6.79 dBm | ff_cold and ss_hot | 0.18 dB and 0.21 dB |
-| Second and third harmonic, low range, mismatch | at most -25 dBc | -43.1 dBc and -31.6 dBc | ss_hot | 6.6 dB |
+| Total supply power, high range | at most 28 mW | 27.5 mW | tt | 0.5 mW |
+| High range output power, 40 mismatch samples | at least 5 dBm | 5.66 dBm | ss_hot | 0.66 dB |
+| High range drain efficiency, mismatch | at least 30 % | 35.5 % | ss_cold | 5.5 points |
+| Second and third harmonic, high range, mismatch | at most -25 dBc | -40.8 dBc and -34.2 dBc | ss_hot and ss_cold | 9.2 dB |
+| Peak switch and cascode Vds, high range, mismatch | at most 2.0 V | 1.20 V and 1.64 V | ss_hot and ss_cold | 0.36 V |
+| Low range output power, mismatch | -4 dBm +-3 dB | -1.13 dBm and -6.76 dBm | ff_cold and ss_hot | 0.13 dB and 0.24 dB |
+| Second and third harmonic, low range, mismatch | at most -25 dBc | -43.4 dBc and -31.0 dBc | ss_hot | 6.0 dB |
 | Bias current after the supply ramps | at most 5 % off | 0.02 % | ff_hot | 4.98 points |
 | Bias loop gain | at most 0.9 | 0.43 | ss_cold | 0.47 |
-| PAE, high range (stretch) | at least 40 % | 28.1 % | tt | missed by 11.9 points |
-| Low range drain efficiency (stretch) | at least 15 % | 8.4 % | ss_hot | missed by 6.6 points |
-| Model against transistors, high range output power | at most 0.5 dB | 0.04 dB | tt | 0.46 dB |
+| Supply current in power-down, no carrier | at most 1 uA | 0.108 uA | ff_hot | 0.89 uA |
+| Wake-up, EN rising to every later cycle within 1 dB of the settled output | at most 300 ns | 27.3 ns | ss_cold | 273 ns |
+| Stack Vds while EN rises and falls, carrier present, 1.65 V | at most 2.0 V | 1.976 V | ss_cold | 0.024 V |
+| PAE, high range (stretch) | at least 40 % | 27.9 % | tt | missed by 12.1 points |
+| Low range drain efficiency (stretch) | at least 15 % | 8.3 % | ss_hot | missed by 6.7 points |
+| Model against transistors, high range output power | at most 0.5 dB | 0.03 dB | tt | 0.47 dB |
 
-The project adds rows of its own, which hold the devices that the specification's rows do not name:
+The project adds rows of its own, which hold the devices and modes that the specification's rows do not name:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| GA and GB from one period after the carrier stops | at most 0.3 V | 9 mV | ff_hot |
+| GA and GB from one period after the carrier stops | at most 0.3 V | 9 mV | ff_hot 1.65 V |
 | Clamp gate oxide, against VCAS and each cascode gate | at most 2.0 V | 1.69 V | ff_cold 1.65 V |
 | GA, GB and the driver's VDD at 1.65 V | at most 2.0 V | 1.74 V | ss_cold |
-| Switch and cascode Vds during the supply ramps | at most 2.0 V | 1.36 V and 1.45 V | ff_hot and ss_hot |
-| GA and GB during the supply ramps | at most 0.3 V | 0.40 V (missed) | ff_hot 1.35 V |
+| Switch and cascode Vds during the supply ramps, EN tied high and EN held low | at most 2.0 V | 1.38 V and 1.45 V | ff_hot and ss_cold 1.65 V |
+| GA and GB during the supply ramps, EN tied high and EN held low | at most 0.3 V | 0.069 V | ff_hot 1.35 V |
+| Output in power-down, 0 dBm of carrier at RFIN | at most -47 dBm | -105.8 dBm | ff_hot |
+| GA and GB from two periods after EN falls | at most 0.3 V | 10 mV | ff_hot |
+| Output overshoot after EN rises | at most 1 dB | 0.03 dB | ss_cold |
+| Stack Vds with EN falling at eight phases of the carrier, 1.65 V | at most 2.0 V | 1.953 V (the carrier's start) | ss_cold |
+| GA and GB from two periods after EN falls, eight phases, 1.65 V | at most 0.3 V | 9 mV | ff_cold |
+| Driver oxide in power-down, +6 dBm of carrier at RFIN | at most 2.0 V | 1.78 V | ff_cold 1.65 V |
 | Segment B's stack on-resistance, drawn switch alone | at most 8 ohm | 14.1 ohm (missed) | ss_hot |
 
-At tt and 1.5 V the high range gives 8.89 dBm with 40.8 % drain efficiency, and the driver and bias draw 8.3 mW of the 27.3 mW.
+At tt and 1.5 V the high range gives 8.88 dBm with 40.5 % drain efficiency, and the driver and bias draw 8.4 mW of the 27.5 mW. With EN low and no carrier the amplifier draws 1.0 nA at tt and 0.11 uA at ff_hot.
 
-The rows that are not met yet, and the parts that are not built yet, are listed with their figures in signoff/pending. `make crossings` runs the acceptance deck at the four crossings of the specification's ranges that the corners leave out, and writes doc/crossings.md.
+The rows that are not met yet, the design targets that are missed, and the parts that are not built yet are listed with their figures in signoff/pending. `make crossings` runs the acceptance deck at the four crossings of the specification's ranges that the corners leave out, and writes doc/crossings.md.
 
 ## Ports
 
@@ -67,6 +79,7 @@ The rows that are not met yet, and the parts that are not built yet, are listed 
 | VSS | ground | Common ground |
 | RFIN | input | 2.45 GHz carrier, 0 dBm available from 50 ohm, AC-coupled on chip |
 | RANGE | input | CMOS level from VDD, 1 for the high range and 0 for the low range |
+| EN | input | CMOS level from VDD, 1 runs the amplifier and 0 powers it down, whatever RANGE and RFIN do |
 | RFOUT | output | To the 50 ohm antenna, DC-blocked |
 
 ## Layout
@@ -85,7 +98,7 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 | switch_b_half_width.patch | Segment B's switch drawn at half width, in the schematic and the layout alike, so LVS still matches | pout_high at ss_hot (5.45 dBm) |
 | cascode_gate_open.patch (signoff/jabifa_switch.toml) | Cascode B's gate rows cut short of their spine in the layout | LVS |
 
-The half-width switch moves the figures that the model takes from its block runs. In a run of the model bench at tt on a copy with the patch applied, against the run of `make plots`, segment B's on-resistance at 0.1 V rises from 6.1 ohm to 9.4 ohm, its fitted channel factor k_b falls from 0.49 A/V^2 to 0.22 A/V^2, the drain's middle-node capacitance from 0.75 pF to 0.62 pF and the driver's supply current from 5.33 mA to 4.59 mA. The model follows the transistors (switch extracted) there, 8.41 dBm against 8.33 dBm, so model_pout does not see the slip, and the high range at ss_hot does.
+The half-width switch moves the figures that the model takes from its block runs. In a run of the model bench at tt on a copy with the patch applied, against the run of `make plots`, both on the revision before the power-down mode (9b99ad0), segment B's on-resistance at 0.1 V rises from 6.1 ohm to 9.4 ohm, its fitted channel factor k_b falls from 0.49 A/V^2 to 0.22 A/V^2, the drain's middle-node capacitance from 0.75 pF to 0.62 pF and the driver's supply current from 5.33 mA to 4.59 mA. The model follows the transistors (switch extracted) there, 8.41 dBm against 8.33 dBm, so model_pout does not see the slip, and the high range at ss_hot does.
 
 ## Files
 
@@ -94,9 +107,11 @@ The half-width switch moves the figures that the model takes from its block runs
 | spice/jabifa_driver.spice, jabifa_switch.spice, jabifa_bias.spice, jabifa_network.spice | The four blocks, one subcircuit a file |
 | spice/jabifa_top.spice | The blocks connected, included by the benches |
 | layout/jabifa_switch.tcl, layout/plot_layout.py | Magic script that draws the switch stage, and the plot of it in doc/ |
-| benches/ | ngspice decks: acceptance, mismatch, startup, bias_loop, the switch's on-resistance, its device and drain terms for the tuning, and the crossings configuration |
+| benches/ | ngspice decks: acceptance, mismatch, startup, bias_loop, powerdown, enable, shutdown and pd_stress, the switch's on-resistance, its device and drain terms for the tuning, and the crossings configuration |
 | jabifa/tuning.py | Harmonic tuning: C_out, the 3f0 absorbing inductance, the network values and the low-range ballast |
 | jabifa/fourier.py | Output power, harmonics, efficiencies and supply power from the settled carrier cycles |
+| jabifa/enable.py, jabifa/enableplot.py | Wake-up time, overshoot and power-down output from the enable bench, and its curves |
+| jabifa/stress.py | Peak voltage across any two terminals of every transistor of a block, from an ngspice raw file |
 | jabifa/crossings.py, jabifa/cputime.py | The crossings report and the CPU time of each bench |
 | model/jabifa_pa.va | Verilog-A model of the whole amplifier, compiled by OpenVAF |
 | jabifa/model.py | The model bench: block runs at the corner, the fit of the model's parameters, the model and the transistors on the acceptance harness, and the load line |
@@ -122,4 +137,4 @@ Run the tests, draw the switch, then `signoff run` on each configuration in sign
 
     make check
 
-`make layout` draws the switch into build/layout, `make layout-png` plots it, `make tune` recomputes the output network and `make crossings` writes the crossings report. `make sweeps` runs the model over drive, supply and temperature with transistor check points, and the model against the transistors at every corner, and writes doc/sweeps.csv and doc/model_corners.csv. `make plots` then draws the datasheet's curves into doc/. `.ci/run` installs what CI needs, runs `make check`, and prints the CPU time of each bench with the switch extracted and, at tt, on its schematic.
+`make layout` draws the switch into build/layout, `make layout-png` plots it, `make tune` recomputes the output network and `make crossings` writes the crossings report. `make sweeps` runs the model over drive, supply and temperature with transistor check points, and the model against the transistors at every corner, and writes doc/sweeps.csv and doc/model_corners.csv. `make plots` then draws the datasheet's curves into doc/, and `make plot-enable`, which it includes, draws the wake-up and shutdown curves from one enable run at ss_cold. `.ci/run` installs what CI needs, runs `make check`, and prints the CPU time of each bench with the switch extracted and, at tt, on its schematic.

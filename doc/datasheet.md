@@ -1,6 +1,6 @@
 # JABIFA 2.45 GHz class-F power amplifier
 
-JABIFA is the power amplifier of a Bluetooth Low Energy radio on SKY130. You feed it the 2.45 GHz carrier from a 50 ohm source and it drives a 50 ohm antenna with at least +6 dBm from a battery rail that sags to 1.35 V, over -20 C to 85 C, with no trim. A pin selects a second, low range around -4 dBm. The stage is a cascoded NMOS switch in two segments, driven by a self-biased inverter chain and loaded by a class-F network that shorts the second harmonic and opens the third at the drain.
+JABIFA is the power amplifier of a Bluetooth Low Energy radio on SKY130. You feed it the 2.45 GHz carrier from a 50 ohm source and it drives a 50 ohm antenna with at least +6 dBm from a battery rail that sags to 1.35 V, over -20 C to 85 C, with no trim. A pin selects a second, low range around -4 dBm, and a second pin powers the amplifier down between packets. The stage is a cascoded NMOS switch in two segments, driven by a self-biased inverter chain and loaded by a class-F network that shorts the second harmonic and opens the third at the drain.
 
 ## Block diagram
 
@@ -8,10 +8,11 @@ JABIFA is the power amplifier of a Bluetooth Low Energy radio on SKY130. You fee
             VDD                                      VPA
              |                                        |
  RFIN --Cin--+--[ jabifa_driver ]--GA-----+     [ jabifa_network ]
- (50 ohm)        |        \--GB--+        |      choke, 2f0 trap, 3f0 tank,
- RANGE ----------+               |        |      L-match, DC block
-                 | IDRV    [ jabifa_switch: A and B ]--D------------- RFOUT
-            [ jabifa_bias ]--VCAS--/                               (50 ohm)
+ (50 ohm)        |    |   \--GB--+        |      choke, 2f0 trap, 3f0 tank,
+ RANGE ----------+    |          |        |      L-match, DC block
+ EN -------------+    | RUN [ jabifa_switch: A and B ]--D------------- RFOUT
+                 | IDRV, READY   |                                  (50 ohm)
+            [ jabifa_bias ]--VCAS--/
 ```
 
 The carrier is AC-coupled into an inverter biased just below its trip point by a replica, and a chain of paired stages squares it into the gate drives GA and GB. Segment B (300 um switch under a 450 um cascode) carries the high range, and segment A (60 um under 90 um, behind a 153 ohm ballast) carries the low range alone. The cascode gates sit at VCAS from the beta-multiplier bias, with PMOS clamps that hold them while the stack conducts. The network presents about 100 ohm at f0 to the drain with the stage's output capacitance absorbed, and matches it to 50 ohm.
@@ -25,6 +26,7 @@ The carrier is AC-coupled into an inverter biased just below its trip point by a
 | VSS | ground | Common ground |
 | RFIN | input | 2.45 GHz carrier from a 50 ohm source, AC-coupled on chip, 0 dBm nominal |
 | RANGE | input | CMOS level from VDD, 1 for the high range and 0 for the low range |
+| EN | input | CMOS level from VDD, 1 runs the amplifier and 0 powers it down, whatever RANGE and RFIN do |
 | RFOUT | output | To the 50 ohm antenna, DC-blocked |
 
 ## Operating conditions
@@ -43,32 +45,32 @@ The benches feed both supplies through 1 nH of bond wire and 0.1 ohm of pad, and
 
 Three netlists stand behind the figures, and every table says which one it shows:
 
-- Extracted: CI's `signoff run signoff/jabifa.toml` on a clean clone of d268490, with the switch simulated from its layout's extraction (capacitance only) and the driver, bias and network from their schematics with junction areas and wire loads. This is what the specification's rows are judged on.
-- Schematic: the same CI run's CPU-time run, at tt only, with the switch's schematic. The network is tuned for the extracted drain, so the schematic is slightly detuned.
+- Extracted: CI's `signoff run signoff/jabifa.toml` of this revision, with the switch simulated from its layout's extraction (capacitance only) and the driver, bias and network from their schematics with junction areas and wire loads. This is what the specification's rows are judged on.
+- Schematic: the CPU-time run of CI on d268490, the revision before the power-down mode, at tt only, with the switch's schematic. The network is tuned for the extracted drain, so the schematic is slightly detuned.
 - Model: the Verilog-A model (model/jabifa_pa.va) with its parameters fitted at each point, from the `make sweeps` run of e592b69 (doc/sweeps.csv and doc/model_corners.csv), which took 34 min of wall time with seven simulations at a time, 20 min of it for the model's 168 points.
 
 ### High range, extracted
 
 | Corner | Output power | Drain efficiency | H2 | H3 | Switch Vds peak | Cascode Vds peak |
 |---|---|---|---|---|---|---|
-| tt, 1.5 V, 27 C | 8.89 dBm | 40.8 % | -55.6 dBc | -46.0 dBc | 1.71 V | 1.88 V |
-| ss, 1.35 V, -20 C | 7.01 dBm | 40.2 % | -44.8 dBc | -38.1 dBc | 1.57 V | 1.95 V |
-| ss, 1.35 V, 85 C | 6.32 dBm | 37.9 % | -42.6 dBc | -42.8 dBc | 1.59 V | 1.72 V |
-| ff, 1.65 V, -20 C | 10.55 dBm | 43.2 % | -45.2 dBc | -37.9 dBc | 1.89 V | 1.89 V |
-| ff, 1.65 V, 85 C | 9.87 dBm | 42.2 % | -44.0 dBc | -39.4 dBc | 1.81 V | 1.69 V |
+| tt, 1.5 V, 27 C | 8.88 dBm | 40.5 % | -55.6 dBc | -46.0 dBc | 1.71 V | 1.90 V |
+| ss, 1.35 V, -20 C | 6.94 dBm | 40.0 % | -44.5 dBc | -38.5 dBc | 1.56 V | 1.95 V |
+| ss, 1.35 V, 85 C | 6.27 dBm | 37.5 % | -42.7 dBc | -43.2 dBc | 1.59 V | 1.75 V |
+| ff, 1.65 V, -20 C | 10.55 dBm | 42.9 % | -45.1 dBc | -37.9 dBc | 1.89 V | 1.92 V |
+| ff, 1.65 V, 85 C | 9.87 dBm | 42.0 % | -44.1 dBc | -39.3 dBc | 1.81 V | 1.69 V |
 | Limit | at least 6 dBm | at least 30 % | at most -25 dBc | at most -25 dBc | at most 2.0 V | at most 2.0 V |
 
-The Vds peaks are the higher of the runs at 1.35 V and 1.65 V at each corner's process and temperature, over the whole run with carrier start and stop. The least margin is 0.32 dB of output power at ss_hot and 0.05 V of cascode Vds at ss_cold 1.65 V. At tt the amplifier draws 27.3 mW in all (limit 28 mW), 19.0 mW from VPA and 8.3 mW for the driver and bias, and its power-added efficiency is 28.1 % against the stretch aim of 40 %.
+The Vds peaks are the higher of the runs at 1.35 V and 1.65 V at each corner's process and temperature, over the whole run with carrier start and stop. The least margin is 0.27 dB of output power at ss_hot and 0.05 V of cascode Vds at ss_cold 1.65 V. At tt the amplifier draws 27.5 mW in all (limit 28 mW), 19.1 mW from VPA and 8.4 mW for the driver and bias, and its power-added efficiency is 27.9 % against the stretch aim of 40 %.
 
 ### Low range, extracted
 
 | Corner | Output power | Drain efficiency | H2 | H3 | Switch Vds peak | Cascode Vds peak |
 |---|---|---|---|---|---|---|
-| tt, 1.5 V, 27 C | -3.50 dBm | 10.0 % | -59.9 dBc | -39.0 dBc | 1.46 V | 0.98 V |
-| ss, 1.35 V, -20 C | -5.83 dBm | 9.2 % | -46.0 dBc | -32.3 dBc | 1.35 V | 1.15 V |
-| ss, 1.35 V, 85 C | -6.56 dBm | 8.4 % | -45.0 dBc | -33.5 dBc | 1.46 V | 1.07 V |
-| ff, 1.65 V, -20 C | -1.27 dBm | 11.0 % | -55.1 dBc | -34.4 dBc | 1.45 V | 0.90 V |
-| ff, 1.65 V, 85 C | -2.45 dBm | 10.2 % | -46.7 dBc | -35.1 dBc | 1.49 V | 0.91 V |
+| tt, 1.5 V, 27 C | -3.48 dBm | 9.8 % | -62.7 dBc | -38.9 dBc | 1.47 V | 0.99 V |
+| ss, 1.35 V, -20 C | -5.70 dBm | 9.1 % | -48.4 dBc | -31.3 dBc | 1.35 V | 1.16 V |
+| ss, 1.35 V, 85 C | -6.43 dBm | 8.3 % | -46.8 dBc | -32.3 dBc | 1.46 V | 1.08 V |
+| ff, 1.65 V, -20 C | -1.26 dBm | 10.9 % | -60.1 dBc | -34.3 dBc | 1.45 V | 0.90 V |
+| ff, 1.65 V, 85 C | -2.42 dBm | 10.1 % | -48.0 dBc | -34.8 dBc | 1.48 V | 0.92 V |
 | Limit | -7 dBm to -1 dBm | 15 % (stretch) | at most -25 dBc | at most -25 dBc | at most 2.0 V | at most 2.0 V |
 
 ### Mismatch, extracted
@@ -77,16 +79,16 @@ Forty fixed-seed mismatch samples at the slow corners (high range) and at ss_hot
 
 | Figure | Worst sample | Where | Limit |
 |---|---|---|---|
-| High range output power | 5.47 dBm | ss_hot | at least 5 dBm |
-| High range drain efficiency | 36.0 % | ss_hot | at least 30 % |
-| High range H2 and H3 | -40.5 dBc and -34.3 dBc | ss_hot and ss_cold | at most -25 dBc |
-| High range switch and cascode Vds | 1.20 V and 1.63 V | ss_hot and ss_cold | at most 2.0 V |
-| Low range output power | -6.79 dBm and -1.18 dBm | ss_hot and ff_cold | -7 dBm to -1 dBm |
-| Low range H2 and H3 | -43.1 dBc and -31.6 dBc | ss_hot | at most -25 dBc |
+| High range output power | 5.66 dBm | ss_hot | at least 5 dBm |
+| High range drain efficiency | 35.5 % | ss_cold | at least 30 % |
+| High range H2 and H3 | -40.8 dBc and -34.2 dBc | ss_hot and ss_cold | at most -25 dBc |
+| High range switch and cascode Vds | 1.20 V and 1.64 V | ss_hot and ss_cold | at most 2.0 V |
+| Low range output power | -6.76 dBm and -1.13 dBm | ss_hot and ff_cold | -7 dBm to -1 dBm |
+| Low range H2 and H3 | -43.4 dBc and -31.0 dBc | ss_hot | at most -25 dBc |
 
 ### Schematic at tt
 
-With the switch's schematic at tt and 1.5 V, the high range gives 8.89 dBm with 38.9 % drain efficiency and 28.0 mW in all, and the low range -4.01 dBm. The cascode reaches 2.15 V at tt and 1.65 V on the schematic, because the network's trap and tank are placed for the extracted drain's 0.43 pF and the schematic drain has 0.26 pF. Use the extracted figures for the stack.
+On d268490, the revision before the power-down mode, with the switch's schematic at tt and 1.5 V, the high range gives 8.89 dBm with 38.9 % drain efficiency and 28.0 mW in all, and the low range -4.01 dBm. The cascode reaches 2.15 V at tt and 1.65 V on the schematic, because the network's trap and tank are placed for the extracted drain's 0.43 pF and the schematic drain has 0.26 pF. Use the extracted figures for the stack.
 
 ### Model against the transistors
 
@@ -104,11 +106,34 @@ The drain efficiency of the high range agrees within 1.7 points at every corner.
 
 ## The two ranges
 
-In the high range both segments switch, and segment B carries most of the current through its 6.5 ohm stack (tt). Pull RANGE low and the driver holds GB low, so segment A alone drives the network through its ballast: the output falls by about 12 dB and the harmonics stay at least 32 dB down (extracted, tables above). The low range spans -6.56 dBm to -1.27 dBm over the corners, and -6.79 dBm to -1.18 dBm over the mismatch samples, inside its -4 dBm +-3 dB window with 0.21 dB and 0.18 dB to spare. Most of that spread comes from the supply and the ballast's resistor corner. RANGE was simulated only as a static level, so change it while the carrier is off.
+In the high range both segments switch, and segment B carries most of the current through its 6.5 ohm stack (tt). Pull RANGE low and the driver holds GB low, so segment A alone drives the network through its ballast: the output falls by about 12 dB and the harmonics stay at least 32 dB down (extracted, tables above). The low range spans -6.43 dBm to -1.26 dBm over the corners, and -6.76 dBm to -1.13 dBm over the mismatch samples, inside its -4 dBm +-3 dB window with 0.24 dB and 0.13 dB to spare. Most of that spread comes from the supply and the ballast's resistor corner. RANGE was simulated only as a static level, so change it while the carrier is off.
+
+## Power-down and wake-up
+
+Pull EN low and the amplifier powers down whatever RANGE and RFIN do. The driver's chain loses its supply through a header and its rail is emptied, the bias stops and holds VCAS at VDD, the clamp divider is cut, and once the driver's rail is down GA and GB are held at VSS and the input node is tied to VSS through its bias resistor. You can leave the carrier on at RFIN, since it moves nothing at the output.
+
+Drive EN high and the bias starts at once, kicked until one unit of its mirror outpulls a reference resistor. VCAS is then handed from its hold to the bias, and the driver lets the first gate pulses through only after that hand-over (READY). The release is set by the bias itself, not by a delay. Drive EN low again and the chain stops at the start of the next gate pulse: a pulse that has started always runs to its end, so the drain is never cut off at full current. EN may fall during a wake-up, and the amplifier then returns to power-down. With EN low at power-up nothing starts, and with EN tied high the power-up hold and the bias start-up work as before.
+
+The table gives the figures per corner from CI's `signoff run` of this revision (switch extracted). The powerdown bench averages the supply current of both rails over the last microsecond of a 3 us transient with EN low and no carrier. The enable bench drives a 0 dBm carrier throughout, holds EN low for 20 ns, high for 340 ns and low for 20 ns, and measures the wake-up from EN's edge to the first cycle after which every cycle stays within 1 dB of the settled output, in the high range. Its stack peak runs at 1.65 V at every corner.
+
+| Corner | Power-down current | Wake-up | Stack peak, EN edges, 1.65 V | Output in power-down | Overshoot | Idle current, EN high, no carrier |
+|---|---|---|---|---|---|---|
+| tt, 1.5 V, 27 C | 1.0 nA | 12.6 ns | 1.974 V | -108.0 dBm | 0.00 dB | 317 uA |
+| ss, 1.35 V, -20 C | 0.4 nA | 27.3 ns | 1.976 V | -109.5 dBm | 0.03 dB | 90 uA |
+| ss, 1.35 V, 85 C | 6.4 nA | 26.5 ns | 1.788 V | -108.1 dBm | 0.00 dB | 166 uA |
+| ff, 1.65 V, -20 C | 0.7 nA | 9.8 ns | 1.898 V | -108.7 dBm | 0.00 dB | 595 uA |
+| ff, 1.65 V, 85 C | 108 nA | 12.6 ns | 1.812 V | -105.8 dBm | 0.00 dB | 710 uA |
+| Limit | at most 1 uA | at most 300 ns | at most 2.0 V | at most -47 dBm | at most 1 dB | none |
+
+The output limit in power-down is the receiver spurious limit from 1 GHz to 12.75 GHz of the European harmonised standard for wideband transmission systems in the 2.4 GHz band. The idle current with EN high comes from the startup bench's slow ramp, whose rails also feed a second amplifier held in power-down. The least margin is 0.024 V of stack voltage at ss, -20 C and 1.65 V, in the tenth nanosecond after EN rises, where the drain overshoots to 3.29 V as the gate pulses grow to full height. Two carrier periods after EN falls, GA and GB are at most 10 mV at every corner, and at most 9 mV at each of eight phases of EN's fall at ss and ff, -20 C and 1.65 V, where the stack peaks at 1.953 V and 1.917 V (both at the carrier's start, not at EN's fall). In power-down with +6 dBm at RFIN no driver transistor sees more than 1.78 V across any two terminals (ff, -20 C, 1.65 V).
+
+![EN, GB, the drain and the output at EN's edges, ss, -20 C, 1.35 V](plot_enable.png)
+
+The curves come from `make plot-enable`, one enable run at ss, -20 C and 1.35 V (the slowest wake-up).
 
 ## Idle and start-up
 
-The figures of this section come from CI's startup and acceptance benches (switch extracted). With no carrier, both gates rest low and the stage draws no drain current: the rails draw 308 uA at tt and 1.5 V, from 83 uA (ss, -20 C, 1.35 V) to 698 uA (ff, 85 C, 1.65 V), nearly all of it from VDD for the driver's input stage and the bias, while VPA draws under 10 nA. When the supplies ramp in 10 us or in 10 ns, the bias reaches its operating point within 0.04 %, and the switch and cascode see at most 1.36 V and 1.45 V. During the ramp the gates can rise to 0.40 V at ff and 85 C (at 1.35 V) before the power-up hold wins, against the project's aim of 0.3 V. No stack device is above threshold there. One carrier period after the carrier stops, both gates are below 10 mV.
+The figures of this section come from CI's startup and acceptance benches (switch extracted). With EN high and no carrier, both gates rest low and the stage draws no drain current, and the rails draw the idle current in the table above, nearly all of it from VDD for the driver's input stage and the bias. When the supplies ramp in 10 us or in 10 ns, with EN tied high or held low, the bias reaches its operating point within 0.04 % (EN high), the switch and cascode see at most 1.38 V and 1.45 V, and the gates stay under 0.07 V. One carrier period after the carrier stops, both gates are below 10 mV.
 
 ## Input drive
 
@@ -168,15 +193,16 @@ These rows stand in signoff/pending with their reasons:
 
 | Row | Figure | Aim |
 |---|---|---|
-| Gates during the supply ramps | 0.40 V at ff, 85 C, 1.35 V | at most 0.3 V (project row) |
 | Segment B's stack on-resistance, drawn switch alone | 14.1 ohm at ss, 85 C | at most 8 ohm (plan) |
-| Driver and bias supply | 8.3 mW at tt | 7.3 mW (plan) |
+| Driver and bias supply | 8.4 mW at tt | 7.3 mW (plan) |
 | Network loss with the choke's DC drop | 1.86 dB | 1.5 dB (plan) |
 | Cascode Vds at the stack's 1.9 V aim | 1.95 V at ss, -20 C, 1.65 V | 1.9 V (plan) |
-| Low range margin in the mismatch run | 0.18 dB | 0.5 dB (review) |
+| Stack Vds while EN rises and falls | 1.976 V at ss, -20 C, 1.65 V | 1.9 V (plan) |
+| Low range margin in the mismatch run | 0.13 dB | 0.5 dB (review) |
 | Cascode drain-body junction | 3.7 V at ff, -20 C, 1.65 V | an isolated p-well, not drawn |
-| Power-added efficiency (stretch) | 28.1 % at tt | 40 % |
-| Low range drain efficiency (stretch) | 8.4 % at ss, 85 C | 15 % |
+| Power-added efficiency (stretch) | 27.9 % at tt | 40 % |
+| Low range drain efficiency (stretch) | 8.3 % at ss, 85 C | 15 % |
 | Cascode Vds at the crossing of slow transistors with low passives | 2.01 V, -20 C, 1.65 V | at most 2.0 V |
+| The model's EN port | ignored | power-down current and wake-up in the model |
 
-The on-resistance and the driver's supply are plan budgets that the specification's rows do not hold: the high range still makes 6.32 dBm at ss_hot and the supply stays under 28 mW at tt. The crossing is outside the specification's corners, whose cascode peak is 1.95 V.
+The on-resistance and the driver's supply are plan budgets that the specification's rows do not hold: the high range still makes 6.27 dBm at ss_hot and the supply stays under 28 mW at tt. The crossing is outside the specification's corners, whose cascode peak is 1.95 V, and was run on the revision before the power-down mode.

@@ -98,6 +98,32 @@ The figures below come from runs of the model bench (jabifa/model.py) at tt and 
 
 **A drive that does not switch the driver gave a point of -226 dBm.** At -8 dBm and below at tt the input does not cross the replica's trip point and the gates stay low, so the fitted model had no gate drive and its output was numerical noise. The bench now stops with the gates' level as its reason, and the sweep records such a point as failed.
 
+## Power-down
+
+The figures below come from one-off `signoff sim` runs of the project's acceptance, enable and shutdown decks on trial versions of the driver, with the switch extracted, and from one-off copies of those decks with the driver's inner nodes saved.
+
+**The chain leaked microamps in power-down.** Single-device runs at ff and 85 C gave about 20 nA/um for pfet_01v8 at 0.15 um with no gate drive, 175 nA/um for pfet_01v8_lvt at 0.35 um and 2.2 nA/um for nfet_01v8_lvt at 0.15 um, against 5 pA/um for pfet_01v8 at 0.2 um and 2 pA/um for nfet_01v8 at 0.15 um. Left on VDDI, the chain's pull-ups alone (155 um on GB) would draw several microamps. The chain now sits behind a 3200 um pfet_01v8 header of 0.2 um, VDDI is emptied in power-down, and every PMOS of the enable logic that is off in power-down is 0.2 um long. The power-down current is 0.1 uA at ff_hot.
+
+**A series PMOS in the second stage cost 0.8 dB at ss_hot.** The first enable gate put a 28 um PMOS in series with XP2, gated by the latched enable, so that Y could not rise. Y's rising edge slowed, Y was high for 40.6 % of the period against 46.9 % (tt, 1.35 V), GB's pulse shrank from 51.6 % to 34.4 %, and the high range fell from 7.56 dBm to 4.45 dBm at tt and 1.35 V. The chain is blocked at ZA and ZB instead, where the range gate's footer takes ENL for segment B and a series NMOS does for segment A.
+
+**Every femtofarad on Y or IN moves the high range at ss_hot.** With a 64 um hold on IN, an 8 um pull-down on Y and the latch's clock on Y, ss_hot gave 5.49 dBm against 6.32 dBm. Taking each off in turn gave +0.19 dB (IN hold at 16 um), +0.41 dB (Y pull-down at 2 um) and +0.22 dB (latch clock off Y). IN is now held only through XRFB once VDDI is down, Y carries nothing new, and ss_hot gives 6.27 dBm.
+
+**A strong hold on IN overstressed its own oxide.** A hold that keeps IN within 0.3 V of VSS with +6 dBm at RFIN needs about 30 ohm, so its gate sits at VDD while IN swings below VSS. With VDDI cut, no device at IN has a terminal near the supply, so IN is held weakly through XRFB, and only once VDDI has fallen below about half the supply. The driver's worst pair of terminals reads 1.78 V at ff_cold 1.65 V with +6 dBm at RFIN in power-down.
+
+**Segment A's enable NMOS narrowed the low range's pulse.** With a 13 um NMOS in series with XNZA's 2.2 um, ZA fell later and the low range gave -6.87 dBm at ss_hot against -6.56 dBm. XNZA was widened to 2.7 um, so the pair pulls down as 2.2 um did, and ss_hot gives -6.43 dBm.
+
+**A latch clocked by Y missed its window.** A latch that took EN only while Y was low closed its window late: its clock inverter was too weak, so its complement lagged Y by half a period at tt, and a three-inverter clock moved the window by the same amount. A version that reset ENL only while Y was low let one more pulse through at ss_cold 1.65 V, so GA and GB were still high two periods after EN fell at two of eight phases (1.67 V and 0.84 V). ENL now follows EN and READY at once, and the chain blocks only the start of a pulse: ZA and ZB have no pull-up of their own, so a pulse that has started runs to its end. The gates are below 10 mV two periods after EN falls at every phase at ss_cold and ff_cold 1.65 V.
+
+**The start-up kick ran on and on for a bias that could not hold its point.** The kick first ran while EN was high and the valid detector read low. With the beta multiplier's pair drawn the wrong way round (the planted fault), the bias fell back each time the kick stopped, the kick fired again, and the startup runs at tt, ff_cold and ff_hot ran for more than 15 minutes of CPU each without finishing. A latch (OKL) now remembers that the bias has been valid until EN falls, so the kick fires once a wake-up, and the fault is caught at tt and ss_cold in a few minutes.
+
+**The latch first held the kick on too long.** When the kick ran until OKL had set through the latch's weak pull-up, the mirror gate fell to 0.29 V, IDRV overshot to 1.14 V against 0.73 V settled, and the wake-up at ss_cold 1.35 V took 68.5 ns against 27.3 ns. With READY taken from OKL alone, the input node had settled before the first pulse, the first pulses came at full width, and enable_vds read 2.04 V at ss_cold 1.65 V. The kick now ends as soon as OK reads high, READY follows OK or OKL, and enable_vds reads 1.965 V there (one-off run with EN high for 100 ns).
+
+**The header's terminals were in the wrong order.** XHDR was first written with its gate on VDDH, so VDDI never rose and the amplifier did not wake. The enable bench showed no output after EN rose at tt.
+
+**The clamp divider's switch differed from its hand estimate.** The 2 um standard nfet at the divider's foot was estimated at 1.5 kohm on and 2 pA/um off. Simulation gives 0.56 kohm (ss, -20 C, 1.35 V) to 0.75 kohm (ss, 85 C), and about 90 pA off at ff, 85 C and 1.65 V, which still moves the clamp gate only from 0.800 VCAS to 0.803 VCAS.
+
+**A lone gate pad broke the metal1 area rule.** The generator's gate pad on a 2 um single-finger nfet is 0.29 um by 0.23 um, under met1.6's 0.083 um2 when nothing else joins it. The unused pad of XEN is widened to 0.5 um.
+
 ## Bias
 
 **The start-up branch is not needed in the benches' ramps.** While choosing a planted fault, the start-up pull-down XM16 was tied to DIODE and to IDRV in place of PG, and XM7's gate to PG: in one-off startup runs at tt, ss_cold and ff_hot the bias still reached its operating point within 0.03 % after both ramps, because the ramps themselves start the loop. The startup rows therefore show that the bias starts, not that the branch is what starts it. The planted fault draws the 4:1 pair the wrong way round instead, which the start-up row catches at ss_cold.
