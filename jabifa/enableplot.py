@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from jabifa import enable, fourier
-from jabifa.plots import DPI, PlotError, _save
+from jabifa.plots import DPI, PlotError, _save, read_columns
 
 COLUMNS = ("time", "v(en)", "v(xdut.gb)", "v(xdut.d)", "v(rfout)")
 BEFORE_RISE = 5e-9
@@ -23,12 +23,8 @@ AFTER_FALL = 6e-9
 
 
 def read_nodes(path):
-    """The enable bench's node file, on the same checks as the Fourier reader."""
-    try:
-        _, table = fourier.read_table(path, COLUMNS)
-    except fourier.MeasurementError as error:
-        raise PlotError(str(error)) from None
-    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+    """The enable bench's node file."""
+    return read_columns(path, COLUMNS)
 
 
 def cycle_power_dbm(time, output):

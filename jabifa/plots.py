@@ -145,13 +145,18 @@ def read_sweeps(path):
     return comment.lstrip("#").strip(), rows
 
 
-def read_drain(path):
-    """Columns of the drain file, on the same checks as the Fourier reader."""
+def read_columns(path, columns):
+    """Named columns of a wrdata file, on the same checks as the Fourier reader."""
     try:
-        _, table = fourier.read_table(path, DRAIN_COLUMNS)
+        _, table = fourier.read_table(path, columns)
     except fourier.MeasurementError as error:
         raise PlotError(str(error)) from None
-    return {name: table[:, index] for index, name in enumerate(DRAIN_COLUMNS)}
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
+def read_drain(path):
+    """Columns of the drain file."""
+    return read_columns(path, DRAIN_COLUMNS)
 
 
 def read_run(folder):

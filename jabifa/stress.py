@@ -242,10 +242,7 @@ def block_transistors(netlist, top, deck_nodes, instance, block):
     the raw file names them."""
     if top not in netlist.subcircuits:
         raise StressError(f"the netlist defines no subcircuit {top}")
-    ports, body = netlist.subcircuits[top]
-    if len(deck_nodes) != len(ports):
-        raise StressError(f"{instance} has {len(deck_nodes)} nodes, and {top} has {len(ports)} ports")
-    scope = dict(zip(ports, deck_nodes))
+    body, scope = _scope(netlist, top, deck_nodes, instance)
     lines = [line for line in body if line.split()[0] == block]
     if not lines:
         raise StressError(f"{top} has no instance {block}")
@@ -256,6 +253,14 @@ def block_transistors(netlist, top, deck_nodes, instance, block):
     if not devices:
         raise StressError(f"{instance}.{block} holds no transistor")
     return devices
+
+
+def _scope(netlist, subcircuit, nodes, instance):
+    """The subcircuit's body and its ports mapped onto the instance's nodes."""
+    ports, body = netlist.subcircuits[subcircuit]
+    if len(nodes) != len(ports):
+        raise StressError(f"{instance} has {len(nodes)} nodes, and {subcircuit} has {len(ports)} ports")
+    return body, dict(zip(ports, nodes))
 
 
 def _node(netlist, node, prefix, scope):
@@ -273,10 +278,7 @@ def _walk(netlist, subcircuit, nodes, prefix, devices, parents):
         raise StressError(f"the subcircuit {subcircuit} instantiates itself")
     if subcircuit not in netlist.subcircuits:
         raise StressError(f"the subcircuit {subcircuit} of {prefix} is not defined")
-    ports, body = netlist.subcircuits[subcircuit]
-    if len(nodes) != len(ports):
-        raise StressError(f"{prefix} has {len(nodes)} nodes, and {subcircuit} has {len(ports)} ports")
-    scope = dict(zip(ports, nodes))
+    body, scope = _scope(netlist, subcircuit, nodes, prefix)
     for line in body:
         if line[0] == "m":
             raise StressError(f"{subcircuit}: '{line}' is a bare MOSFET, and the kit's transistors are subcircuits")
