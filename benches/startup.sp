@@ -1,8 +1,8 @@
-* JABIFA start-up from supply ramps of 10 us and 10 ns, no carrier, with EN tied high and with EN held low
-.param vdd=1.5 slow=10u fast=10n
+* JABIFA start-up from supply ramps of 10 us and 10 ns, no carrier, with EN tied high or held low
+.param vdd=1.5 slow=10u fast=10n en_tied=1
 .include "../spice/jabifa_top.spice"
 
-* one pair of amplifiers for each supply ramp, each through its own bond wires
+* two amplifiers, one for each supply ramp, each through its own bond wires
 vslow slow_supply 0 dc {vdd} pwl(0 0 {slow} {vdd})
 lvpa_slow slow_supply vpa_slow_wire 1n
 rvpa_slow vpa_slow_wire vpa_slow 0.1
@@ -16,11 +16,14 @@ vvdd_fast fast_supply_dd 0 dc {vdd} pwl(0 0 {fast} {vdd})
 lvdd_fast fast_supply_dd vdd_fast_wire 1n
 rvdd_fast vdd_fast_wire vdd_fast 0.1
 
-* range high and EN tied high from each rail, carrier input at rest behind 50 ohm
+* range high from each rail, EN tied to each rail or held at VSS, carrier input at rest behind 50 ohm
 rrange_slow slow_supply_dd range_slow 1k
 rrange_fast fast_supply_dd range_fast 1k
-ren_slow slow_supply_dd en_slow 1k
-ren_fast fast_supply_dd en_fast 1k
+ben_slow en_slow_rail 0 v = {en_tied} * v(slow_supply_dd)
+ben_fast en_fast_rail 0 v = {en_tied} * v(fast_supply_dd)
+ren_slow en_slow_rail en_slow 1k
+ren_fast en_fast_rail en_fast 1k
+vtied tied_node 0 {en_tied}
 rsource_slow rfin_slow 0 50
 rsource_fast rfin_fast 0 50
 
@@ -29,22 +32,10 @@ rload_slow rfout_slow 0 50
 xfast vpa_fast vdd_fast 0 rfin_fast range_fast en_fast rfout_fast jabifa_top
 rload_fast rfout_fast 0 50
 
-* the same with EN held low, on the same rails
-ren_slow_off en_slow_off 0 1k
-ren_fast_off en_fast_off 0 1k
-rsource_slow_off rfin_slow_off 0 50
-rsource_fast_off rfin_fast_off 0 50
-xslow_off vpa_slow vdd_slow 0 rfin_slow_off range_slow en_slow_off rfout_slow_off jabifa_top
-rload_slow_off rfout_slow_off 0 50
-xfast_off vpa_fast vdd_fast 0 rfin_fast_off range_fast en_fast_off rfout_fast_off jabifa_top
-rload_fast_off rfout_fast_off 0 50
-
 .nodeset v(xslow.xbias.ng)=0.47 v(xfast.xbias.ng)=0.47
-.save i(vslow) i(vvdd_slow) i(vfast) i(vvdd_fast)
+.save i(vslow) i(vvdd_slow) i(vfast) i(vvdd_fast) v(tied_node)
 .save v(xslow.d) v(xslow.xswitch.sb) v(xslow.xswitch.sa) v(xslow.xswitch.da) v(xslow.ga) v(xslow.gb)
 .save v(xfast.d) v(xfast.xswitch.sb) v(xfast.xswitch.sa) v(xfast.xswitch.da) v(xfast.ga) v(xfast.gb)
-.save v(xslow_off.d) v(xslow_off.xswitch.sb) v(xslow_off.xswitch.sa) v(xslow_off.xswitch.da) v(xslow_off.ga) v(xslow_off.gb)
-.save v(xfast_off.d) v(xfast_off.xswitch.sb) v(xfast_off.xswitch.sa) v(xfast_off.xswitch.da) v(xfast_off.ga) v(xfast_off.gb)
 .save @m.xslow.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xfast.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
@@ -57,48 +48,42 @@ print bias_op
 tran 1n 12u 0 1n uic
 meas tran bias_slow avg @m.xslow.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id] from=11.9u to=12u
 meas tran bias_fast avg @m.xfast.xbias.xcore.xm5.msky130_fd_pr__pfet_01v8_lvt[id] from=11.9u to=12u
-* the slow rails also feed the pair held low, which adds its power-down current of under a microamp
 meas tran idle_vpa avg i(vslow) from=11.9u to=12u
 meas tran idle_vdd avg i(vvdd_slow) from=11.9u to=12u
-let error_slow = abs(abs(bias_slow) / op1.bias_op - 1)
-let error_fast = abs(abs(bias_fast) / op1.bias_op - 1)
-let bias_error_pct = 100 * (error_slow + (error_fast - error_slow) * (error_fast gt error_slow))
 let idle_supply_ua = -1e6 * (idle_vpa + idle_vdd)
 
-* peak stack voltages and gate levels during both ramps, EN tied high (first four) and EN held low
-let switch_peaks = vector(8)
-let cascode_peaks = vector(8)
-let gate_peaks = vector(8)
+* peak stack voltages and gate levels during both ramps
+let cascode_slow = v(xslow.d) - v(xslow.xswitch.sb)
+let cascode_fast = v(xfast.d) - v(xfast.xswitch.sb)
+let cascode_a_slow = v(xslow.xswitch.da) - v(xslow.xswitch.sa)
+let cascode_a_fast = v(xfast.xswitch.da) - v(xfast.xswitch.sa)
+let switch_peaks = vector(4)
 let switch_peaks[0] = vecmax(v(xslow.xswitch.sb))
 let switch_peaks[1] = vecmax(v(xslow.xswitch.sa))
-let cascode_peaks[0] = vecmax(v(xslow.d) - v(xslow.xswitch.sb))
-let cascode_peaks[1] = vecmax(v(xslow.xswitch.da) - v(xslow.xswitch.sa))
-let gate_peaks[0] = vecmax(v(xslow.ga))
-let gate_peaks[1] = vecmax(v(xslow.gb))
 let switch_peaks[2] = vecmax(v(xfast.xswitch.sb))
 let switch_peaks[3] = vecmax(v(xfast.xswitch.sa))
-let cascode_peaks[2] = vecmax(v(xfast.d) - v(xfast.xswitch.sb))
-let cascode_peaks[3] = vecmax(v(xfast.xswitch.da) - v(xfast.xswitch.sa))
+let cascode_peaks = vector(4)
+let cascode_peaks[0] = vecmax(cascode_slow)
+let cascode_peaks[1] = vecmax(cascode_a_slow)
+let cascode_peaks[2] = vecmax(cascode_fast)
+let cascode_peaks[3] = vecmax(cascode_a_fast)
+let gate_peaks = vector(4)
+let gate_peaks[0] = vecmax(v(xslow.ga))
+let gate_peaks[1] = vecmax(v(xslow.gb))
 let gate_peaks[2] = vecmax(v(xfast.ga))
 let gate_peaks[3] = vecmax(v(xfast.gb))
-let switch_peaks[4] = vecmax(v(xslow_off.xswitch.sb))
-let switch_peaks[5] = vecmax(v(xslow_off.xswitch.sa))
-let cascode_peaks[4] = vecmax(v(xslow_off.d) - v(xslow_off.xswitch.sb))
-let cascode_peaks[5] = vecmax(v(xslow_off.xswitch.da) - v(xslow_off.xswitch.sa))
-let gate_peaks[4] = vecmax(v(xslow_off.ga))
-let gate_peaks[5] = vecmax(v(xslow_off.gb))
-let switch_peaks[6] = vecmax(v(xfast_off.xswitch.sb))
-let switch_peaks[7] = vecmax(v(xfast_off.xswitch.sa))
-let cascode_peaks[6] = vecmax(v(xfast_off.d) - v(xfast_off.xswitch.sb))
-let cascode_peaks[7] = vecmax(v(xfast_off.xswitch.da) - v(xfast_off.xswitch.sa))
-let gate_peaks[6] = vecmax(v(xfast_off.ga))
-let gate_peaks[7] = vecmax(v(xfast_off.gb))
 let vds_switch_v = vecmax(switch_peaks)
 let vds_cascode_v = vecmax(cascode_peaks)
 let gate_power_up_v = vecmax(gate_peaks)
-let gate_en_high_v = vecmax(gate_peaks[0,3])
-let gate_en_low_v = vecmax(gate_peaks[4,7])
-print bias_error_pct idle_supply_ua vds_switch_v vds_cascode_v gate_power_up_v gate_en_high_v gate_en_low_v
+print idle_supply_ua vds_switch_v vds_cascode_v gate_power_up_v
+
+* the bias error only with EN tied high, since the bias rests off with EN low
+if v(tied_node)[0] gt 0.5
+  let error_slow = abs(abs(bias_slow) / op1.bias_op - 1)
+  let error_fast = abs(abs(bias_fast) / op1.bias_op - 1)
+  let bias_error_pct = 100 * (error_slow + (error_fast - error_slow) * (error_fast gt error_slow))
+  print bias_error_pct
+end
 rusage all
 .endc
 .end

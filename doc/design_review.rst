@@ -141,10 +141,10 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - The gates are released before VCAS is up. The hold released about 60 ns after IDRV starts, while VCAS's 3.6 pF needed 100 ns or more, and the first pulses saw 0.6 V to 1.0 V on the cascode gates. Pulling VCAS to VSS at shutdown would overstress the cascode's gate-drain.
      - Blocks enable_vds
      - VCAS is held at VDD in power-down. A unit of the bias mirror against a 150 kohm reference says when the bias is valid, which ends the start-up kick and lets the VCAS hold go, a latch keeps the kick from firing again until EN falls, and READY is taken from that hold's own gate, so the driver's chain starts only after the hand-over. The clamp divider is cut in power-down and rejoins with EN.
-     - Now: enable_vds at every corner at 1.65 V, 1.976 V at ss_cold in CI (listed against the plan's 1.9 V as enable_vds_target), and wakeup_time at every corner, 27.3 ns at most.
+     - Now: enable_vds at every corner at 1.65 V, 1.970 V at tt in CI (listed against the plan's 1.9 V as enable_vds_target), and wakeup_time at every corner, 28.1 ns at most.
    * - P5
      - The enable bench is shorter than its limit. With a 500 ns limit the bench would need about 1,350 cycles, beyond the CI budget.
      - A check that cannot run within CI
-     - The wake-up limit is 300 ns, the bench holds EN high for 340 ns, and the stack row runs at 1.65 V only. The wake-up takes 27.3 ns at the slowest corner, so the bench's settled window lies far inside EN's high time.
+     - The wake-up limit is 300 ns, the bench holds EN high for 340 ns, and the stack row runs at 1.65 V only. The wake-up takes 28.1 ns at the slowest corner, so the bench's settled window lies far inside EN's high time.
      - Now: the enable bench at every corner and at 1.65 V, with its CPU time printed by CI.
 

@@ -43,8 +43,8 @@ All figures are from CI's `signoff run signoff/jabifa.toml` of this revision: th
 | Bias current after the supply ramps | at most 5 % off | 0.02 % | ff_hot | 4.98 points |
 | Bias loop gain | at most 0.9 | 0.43 | ss_cold | 0.47 |
 | Supply current in power-down, no carrier | at most 1 uA | 0.108 uA | ff_hot | 0.89 uA |
-| Wake-up, EN rising to every later cycle within 1 dB of the settled output | at most 300 ns | 27.3 ns | ss_cold | 273 ns |
-| Stack Vds while EN rises and falls, carrier present, 1.65 V | at most 2.0 V | 1.976 V | ss_cold | 0.024 V |
+| Wake-up, EN rising to every later cycle within 1 dB of the settled output | at most 300 ns | 28.1 ns | ss_cold | 272 ns |
+| Stack Vds while EN rises and falls, carrier present, 1.65 V | at most 2.0 V | 1.970 V | tt | 0.030 V |
 | PAE, high range (stretch) | at least 40 % | 27.9 % | tt | missed by 12.1 points |
 | Low range drain efficiency (stretch) | at least 15 % | 8.3 % | ss_hot | missed by 6.7 points |
 | Model against transistors, high range output power | at most 0.5 dB | 0.03 dB | tt | 0.47 dB |
@@ -60,7 +60,7 @@ The project adds rows of its own, which hold the devices and modes that the spec
 | GA and GB during the supply ramps, EN tied high and EN held low | at most 0.3 V | 0.069 V | ff_hot 1.35 V |
 | Output in power-down, 0 dBm of carrier at RFIN | at most -47 dBm | -105.8 dBm | ff_hot |
 | GA and GB from two periods after EN falls | at most 0.3 V | 10 mV | ff_hot |
-| Output overshoot after EN rises | at most 1 dB | 0.03 dB | ss_cold |
+| Output overshoot after EN rises | at most 1 dB | under 0.01 dB | ss_hot |
 | Stack Vds with EN falling at eight phases of the carrier, 1.65 V | at most 2.0 V | 1.953 V (the carrier's start) | ss_cold |
 | GA and GB from two periods after EN falls, eight phases, 1.65 V | at most 0.3 V | 9 mV | ff_cold |
 | Driver oxide in power-down, +6 dBm of carrier at RFIN | at most 2.0 V | 1.78 V | ff_cold 1.65 V |

@@ -118,22 +118,22 @@ The table gives the figures per corner from CI's `signoff run` of this revision 
 
 | Corner | Power-down current | Wake-up | Stack peak, EN edges, 1.65 V | Output in power-down | Overshoot | Idle current, EN high, no carrier |
 |---|---|---|---|---|---|---|
-| tt, 1.5 V, 27 C | 1.0 nA | 12.6 ns | 1.974 V | -108.0 dBm | 0.00 dB | 317 uA |
-| ss, 1.35 V, -20 C | 0.4 nA | 27.3 ns | 1.976 V | -109.5 dBm | 0.03 dB | 90 uA |
-| ss, 1.35 V, 85 C | 6.4 nA | 26.5 ns | 1.788 V | -108.1 dBm | 0.00 dB | 166 uA |
-| ff, 1.65 V, -20 C | 0.7 nA | 9.8 ns | 1.898 V | -108.7 dBm | 0.00 dB | 595 uA |
-| ff, 1.65 V, 85 C | 108 nA | 12.6 ns | 1.812 V | -105.8 dBm | 0.00 dB | 710 uA |
+| tt, 1.5 V, 27 C | 1.0 nA | 13.0 ns | 1.970 V | -108.0 dBm | under 0.01 dB | 317 uA |
+| ss, 1.35 V, -20 C | 0.4 nA | 28.1 ns | 1.965 V | -109.5 dBm | under 0.01 dB | 90 uA |
+| ss, 1.35 V, 85 C | 6.4 nA | 27.3 ns | 1.939 V | -108.1 dBm | under 0.01 dB | 166 uA |
+| ff, 1.65 V, -20 C | 0.7 nA | 9.8 ns | 1.898 V | -108.7 dBm | under 0.01 dB | 595 uA |
+| ff, 1.65 V, 85 C | 108 nA | 13.0 ns | 1.812 V | -105.8 dBm | under 0.01 dB | 710 uA |
 | Limit | at most 1 uA | at most 300 ns | at most 2.0 V | at most -47 dBm | at most 1 dB | none |
 
-The output limit in power-down is the receiver spurious limit from 1 GHz to 12.75 GHz of the European harmonised standard for wideband transmission systems in the 2.4 GHz band. The idle current with EN high comes from the startup bench's slow ramp, whose rails also feed a second amplifier held in power-down. The least margin is 0.024 V of stack voltage at ss, -20 C and 1.65 V, in the tenth nanosecond after EN rises, where the drain overshoots to 3.29 V as the gate pulses grow to full height. Two carrier periods after EN falls, GA and GB are at most 10 mV at every corner, and at most 9 mV at each of eight phases of EN's fall at ss and ff, -20 C and 1.65 V, where the stack peaks at 1.953 V and 1.917 V (both at the carrier's start, not at EN's fall). In power-down with +6 dBm at RFIN no driver transistor sees more than 1.78 V across any two terminals (ff, -20 C, 1.65 V).
+The output limit in power-down is the receiver spurious limit from 1 GHz to 12.75 GHz of the European harmonised standard for wideband transmission systems in the 2.4 GHz band. The idle current with EN high comes from the startup bench, 2 us after the slow supply ramp. The least margin is 0.030 V of stack voltage at tt and 1.65 V, in the first carrier cycles after READY, where the first full-height gate pulses drive the drain to 3.36 V while VCAS sags from 1.65 V to 1.54 V with the clamps' first charge. Two carrier periods after EN falls, GA and GB are at most 10 mV at every corner, and at most 9 mV at each of eight phases of EN's fall at ss and ff, -20 C and 1.65 V, where the stack peaks at 1.953 V and 1.917 V (both at the carrier's start, not at EN's fall). In power-down with +6 dBm at RFIN no driver transistor sees more than 1.78 V across any two terminals (ff, -20 C, 1.65 V).
 
 ![EN, GB, the drain and the output at EN's edges, ss, -20 C, 1.35 V](plot_enable.png)
 
-The curves come from `make plot-enable`, one enable run at ss, -20 C and 1.35 V (the slowest wake-up).
+The curves come from `make plot-enable`, one enable run at ss, -20 C and 1.35 V (the slowest wake-up, 28.1 ns).
 
 ## Idle and start-up
 
-The figures of this section come from CI's startup and acceptance benches (switch extracted). With EN high and no carrier, both gates rest low and the stage draws no drain current, and the rails draw the idle current in the table above, nearly all of it from VDD for the driver's input stage and the bias. When the supplies ramp in 10 us or in 10 ns, with EN tied high or held low, the bias reaches its operating point within 0.04 % (EN high), the switch and cascode see at most 1.38 V and 1.45 V, and the gates stay under 0.07 V. One carrier period after the carrier stops, both gates are below 10 mV.
+The figures of this section come from CI's startup and acceptance benches (switch extracted). With EN high and no carrier, both gates rest low and the stage draws no drain current, and the rails draw the idle current in the table above, nearly all of it from VDD for the driver's input stage and the bias. When the supplies ramp in 10 us or in 10 ns, with EN tied high or held low, the bias reaches its operating point within 0.03 % (EN high), the switch and cascode see at most 1.38 V and 1.45 V, and the gates stay under 0.07 V. With EN held low the amplifier draws 0.11 uA at ff, 85 C after the ramp. One carrier period after the carrier stops, both gates are below 10 mV.
 
 ## Input drive
 
@@ -197,7 +197,7 @@ These rows stand in signoff/pending with their reasons:
 | Driver and bias supply | 8.4 mW at tt | 7.3 mW (plan) |
 | Network loss with the choke's DC drop | 1.86 dB | 1.5 dB (plan) |
 | Cascode Vds at the stack's 1.9 V aim | 1.95 V at ss, -20 C, 1.65 V | 1.9 V (plan) |
-| Stack Vds while EN rises and falls | 1.976 V at ss, -20 C, 1.65 V | 1.9 V (plan) |
+| Stack Vds while EN rises and falls | 1.970 V at tt, 1.65 V | 1.9 V (plan) |
 | Low range margin in the mismatch run | 0.13 dB | 0.5 dB (review) |
 | Cascode drain-body junction | 3.7 V at ff, -20 C, 1.65 V | an isolated p-well, not drawn |
 | Power-added efficiency (stretch) | 27.9 % at tt | 40 % |

@@ -114,9 +114,11 @@ The figures below come from one-off `signoff sim` runs of the project's acceptan
 
 **A latch clocked by Y missed its window.** A latch that took EN only while Y was low closed its window late: its clock inverter was too weak, so its complement lagged Y by half a period at tt, and a three-inverter clock moved the window by the same amount. A version that reset ENL only while Y was low let one more pulse through at ss_cold 1.65 V, so GA and GB were still high two periods after EN fell at two of eight phases (1.67 V and 0.84 V). ENL now follows EN and READY at once, and the chain blocks only the start of a pulse: ZA and ZB have no pull-up of their own, so a pulse that has started runs to its end. The gates are below 10 mV two periods after EN falls at every phase at ss_cold and ff_cold 1.65 V.
 
-**The start-up kick ran on and on for a bias that could not hold its point.** The kick first ran while EN was high and the valid detector read low. With the beta multiplier's pair drawn the wrong way round (the planted fault), the bias fell back each time the kick stopped, the kick fired again, and the startup runs at tt, ff_cold and ff_hot ran for more than 15 minutes of CPU each without finishing. A latch (OKL) now remembers that the bias has been valid until EN falls, so the kick fires once a wake-up, and the fault is caught at tt and ss_cold in a few minutes.
+**The start-up kick ran on and on for a bias that could not hold its point.** The kick first ran while EN was high and the valid detector read low. With the beta multiplier's pair drawn the wrong way round (the planted fault), the bias fell back each time the kick stopped, the kick fired again, and the startup runs at tt, ff_cold and ff_hot ran for more than 15 minutes of CPU each without finishing. A latch (OKL) now remembers that the bias has been valid until EN falls, so the kick fires once a wake-up, and the fault is caught at tt and ss_cold in a few minutes. The latch is sized to power up clear: in a one-off copy of the startup deck at tt and 1.35 V, OKL stays at a quarter of the supply or less in both ramps until the bias is valid, and then sets.
 
-**The latch first held the kick on too long.** When the kick ran until OKL had set through the latch's weak pull-up, the mirror gate fell to 0.29 V, IDRV overshot to 1.14 V against 0.73 V settled, and the wake-up at ss_cold 1.35 V took 68.5 ns against 27.3 ns. With READY taken from OKL alone, the input node had settled before the first pulse, the first pulses came at full width, and enable_vds read 2.04 V at ss_cold 1.65 V. The kick now ends as soon as OK reads high, READY follows OK or OKL, and enable_vds reads 1.965 V there (one-off run with EN high for 100 ns).
+**The latch first held the kick on too long.** When the kick ran until OKL had set through the latch's weak pull-up, the mirror gate fell to 0.29 V, IDRV overshot to 1.14 V against 0.73 V settled, and the wake-up at ss_cold 1.35 V took 68.5 ns against 27.3 ns before the latch. With READY taken from OKL alone, the input node had settled before the first pulse, the first pulses came at full width, and enable_vds read 2.04 V at ss_cold 1.65 V. The kick now ends as soon as OK reads high, READY follows OK or OKL, and enable_vds reads 1.965 V there (one-off run with EN high for 100 ns).
+
+**CI ran past its 30 minutes.** With the power-down benches, a clean-clone run of `.ci/run` took 30 min 40 s on 8 cores (make check 1764 s), because the enable bench makes ten runs of about 375 s of CPU and the startup bench, with a second pair of amplifiers for EN held low, took 124 s a run over 15 runs and slowed the planted bias fault's runs alike. The startup bench now takes EN as a deck parameter (en_tied), so each run simulates one pair, and the power-down rows' two EN cases run only at the two supply ends.
 
 **The header's terminals were in the wrong order.** XHDR was first written with its gate on VDDH, so VDDI never rose and the amplifier did not wake. The enable bench showed no output after EN rose at tt.
 
