@@ -56,7 +56,7 @@ The project adds rows of its own, which hold the devices and modes that the spec
 | GA and GB from one period after the carrier stops | at most 0.3 V | 9 mV | ff_hot 1.65 V |
 | Clamp gate oxide, against VCAS and each cascode gate | at most 2.0 V | 1.69 V | ff_cold 1.65 V |
 | GA, GB and the driver's VDD at 1.65 V | at most 2.0 V | 1.74 V | ss_cold |
-| Switch and cascode Vds during the supply ramps, EN tied high and EN held low | at most 2.0 V | 1.38 V and 1.45 V | ff_hot and ss_cold 1.65 V |
+| Switch and cascode Vds during the supply ramps, EN tied high and EN held low | at most 2.0 V | 1.38 V and 1.44 V | ff_hot and ss_cold 1.65 V |
 | GA and GB during the supply ramps, EN tied high and EN held low | at most 0.3 V | 0.069 V | ff_hot 1.35 V |
 | Output in power-down, 0 dBm of carrier at RFIN | at most -47 dBm | -105.8 dBm | ff_hot |
 | GA and GB from two periods after EN falls | at most 0.3 V | 10 mV | ff_hot |

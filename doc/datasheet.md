@@ -133,7 +133,7 @@ The curves come from `make plot-enable`, one enable run at ss, -20 C and 1.35 V 
 
 ## Idle and start-up
 
-The figures of this section come from CI's startup and acceptance benches (switch extracted). With EN high and no carrier, both gates rest low and the stage draws no drain current, and the rails draw the idle current in the table above, nearly all of it from VDD for the driver's input stage and the bias. When the supplies ramp in 10 us or in 10 ns, with EN tied high or held low, the bias reaches its operating point within 0.03 % (EN high), the switch and cascode see at most 1.38 V and 1.45 V, and the gates stay under 0.07 V. With EN held low the amplifier draws 0.11 uA at ff, 85 C after the ramp. One carrier period after the carrier stops, both gates are below 10 mV.
+The figures of this section come from CI's startup and acceptance benches (switch extracted). With EN high and no carrier, both gates rest low and the stage draws no drain current, and the rails draw the idle current in the table above, nearly all of it from VDD for the driver's input stage and the bias. When the supplies ramp in 10 us or in 10 ns, with EN tied high or held low, the bias reaches its operating point within 0.03 % (EN high), the switch and cascode see at most 1.38 V and 1.44 V, and the gates stay under 0.07 V. With EN held low the amplifier draws 0.11 uA at ff, 85 C after the ramp. One carrier period after the carrier stops, both gates are below 10 mV.
 
 ## Input drive
 
