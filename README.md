@@ -94,8 +94,8 @@ Each planted fault is a patch in tests/faults/ that `signoff run` applies to a c
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| beta_pair_swapped.patch | The beta multiplier's 4:1 pair drawn the wrong way round | bias_startup at ss_cold |
-| switch_b_half_width.patch | Segment B's switch drawn at half width, in the schematic and the layout alike, so LVS still matches | pout_high at ss_hot (5.45 dBm) |
+| beta_pair_swapped.patch | The beta multiplier's 4:1 pair drawn the wrong way round | bias_startup at tt, ss_cold and ss_hot (43.8 %, 93.3 % and 93.1 %) |
+| switch_b_half_width.patch | Segment B's switch drawn at half width, in the schematic and the layout alike, so LVS still matches | pout_high at ss_hot (5.43 dBm) |
 | cascode_gate_open.patch (signoff/jabifa_switch.toml) | Cascode B's gate rows cut short of their spine in the layout | LVS |
 
 The half-width switch moves the figures that the model takes from its block runs. In a run of the model bench at tt on a copy with the patch applied, against the run of `make plots`, both on the revision before the power-down mode (9b99ad0), segment B's on-resistance at 0.1 V rises from 6.1 ohm to 9.4 ohm, its fitted channel factor k_b falls from 0.49 A/V^2 to 0.22 A/V^2, the drain's middle-node capacitance from 0.75 pF to 0.62 pF and the driver's supply current from 5.33 mA to 4.59 mA. The model follows the transistors (switch extracted) there, 8.41 dBm against 8.33 dBm, so model_pout does not see the slip, and the high range at ss_hot does.

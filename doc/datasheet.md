@@ -177,7 +177,7 @@ The curves come from `make plots`, which reads doc/sweeps.csv and one settled ac
 
 model/jabifa_pa.va models the whole amplifier in continuous-time Verilog-A for OpenVAF. The driver is an input admittance, a supply current that scales with VDD, and two gate drives that switch where the carrier crosses a threshold and slew at the measured rise and fall rates. Each segment is a gate-controlled channel conductance behind a series resistance, saturating with the drain voltage, and the drain charge is a step that follows the cascode's middle node, behind a loss resistance. The bias is its supply current, and the network is the schematic's own elements with the kit's capacitors and resistor measured at f0.
 
-You run it through `signoff sim signoff/jabifa.toml model --corner CORNER --at range=R`, with `--at drive=D`, `--at vdd=V` and `--at temp=T` for other points and `--at transistors=0` to skip the transistor run. The bench fits every parameter from block runs at that point: the driver into the extracted switch with its drain at VPA (input admittance, gate level, edges, duty cycle, supply currents, VCAS), the extracted switch under the driver's gate pulses with an ideal class-F drain (the cascode gate droop and the power beyond the fitted conduction), its static current over gate and drain and its drain charge over a 200 ps ramp, and the network's kit devices. It writes the fitted values to parameters.txt in its run folder.
+The model takes the EN port of jabifa_top and ignores it, so it has no power-down current and no wake-up yet. You run it through `signoff sim signoff/jabifa.toml model --corner CORNER --at range=R`, with `--at drive=D`, `--at vdd=V` and `--at temp=T` for other points and `--at transistors=0` to skip the transistor run. The bench fits every parameter from block runs at that point: the driver into the extracted switch with its drain at VPA (input admittance, gate level, edges, duty cycle, supply currents, VCAS), the extracted switch under the driver's gate pulses with an ideal class-F drain (the cascode gate droop and the power beyond the fitted conduction), its static current over gate and drain and its drain charge over a 200 ps ramp, and the network's kit devices. It writes the fitted values to parameters.txt in its run folder.
 
 The model runs in 0.3 s of CPU against 35 s for the transistors on the same 100-cycle harness at tt, and the whole bench with its block runs takes 74 s (the `make plots` run).
 
