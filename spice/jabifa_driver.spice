@@ -53,7 +53,7 @@ XHA GA HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 XHB GB HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small against GB's load
 
 * enable
-* The chain runs while ENL, EN and READY together, is high. ENL only blocks
+* The chain runs while ENL (EN and READY together) is high. ENL only blocks
 * the start of a pulse at ZA and ZB, and a pulse that has started runs to
 * its end, so EN never cuts a gate pulse. The logic hangs from VDD. Each
 * PMOS that is off in power-down is standard and 0.2 um long against

@@ -140,4 +140,6 @@ The figures below come from one-off `signoff sim` runs of the project's acceptan
 
 **The operating-point vector was missing after the transient.** A vector of the op plot is not visible from the tran plot, so the startup bench names it as `op1.bias_op`.
 
+**A deck parameter used only inside an expression was refused.** The shutdown deck first used its phase only in the expression for EN's falling time, and signoff refused the rows that set it, because it looks for the parameter written as {phase} in the deck. The deck now also carries it on a constant source, phase_node.
+
 **The CPU-time report stopped at the bias loop.** The report reads ngspice's analysis time from each run log, and the AC-only bias_loop deck printed none, so the report failed. The deck now ends with `rusage all` like the others.
