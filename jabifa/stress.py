@@ -4,8 +4,10 @@ import argparse
 import os
 import re
 import sys
+from collections import Counter
 
 import numpy as np
+from spicelib import RawRead
 
 TRANSISTORS = ("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")
 TERMINALS = "dgsb"
@@ -25,40 +27,20 @@ class _Parser(argparse.ArgumentParser):
 
 
 def read_raw(path):
-    """Time and node voltages of an ngspice raw file (binary or ascii, real data), by lower-case node name."""
-    try:
-        with open(path, "rb") as handle:
-            data = handle.read()
-    except OSError as error:
-        raise StressError(f"cannot read {path}: {error.strerror}") from None
+    """Time and node voltages of an ngspice raw file (binary or ascii, real data), by lower-case node name. spicelib
+    reads the file; the checks here are those that it does not make itself."""
+    raw = _spicelib(path, lambda: RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False))
 
-    # read the header up to the data
-    fields, variables, position, kind = {}, [], 0, None
-    while kind is None:
-        end = data.find(b"\n", position)
-        if end < 0:
-            raise StressError(f"{path}: the header ends before Binary: or Values:")
-        line = data[position:end].decode("latin-1").rstrip("\r")
-        position = end + 1
-        key, colon, value = line.partition(":")
-        key = key.strip().lower()
-        if not colon:
-            raise StressError(f"{path}: unreadable header line '{line[:60]}'")
-        if key in ("binary", "values"):
-            kind = key
-        elif key == "variables":
-            count = _count(path, fields, "no. variables")
-            for index in range(count):
-                end = data.find(b"\n", position)
-                words = data[position:end].decode("latin-1").split() if end >= 0 else []
-                position = end + 1
-                if len(words) < 3 or words[0] != str(index):
-                    raise StressError(f"{path}: variable {index} is not listed")
-                variables.append((words[1].lower(), words[2].lower()))
-        else:
-            fields[key] = value.strip()
-
-    # check the header
+    # check the header as spicelib read it
+    if not raw.plots:
+        raise StressError(f"{path}: the header ends before Binary: or Values:")
+    if len(raw.plots) > 1:
+        raise StressError(f"{path} holds {len(raw.plots)} runs, not one")
+    plot = raw.plots[0]
+    header = plot.header[:plot.header.index("Variables:")]
+    if unreadable := [line for line in header if ":" not in line]:
+        raise StressError(f"{path}: unreadable header line '{unreadable[0][:60]}'")
+    fields = {key.lower(): value for key, value in plot.get_raw_properties().items()}
     if missing := [key for key in HEADER if key not in fields]:
         raise StressError(f"{path}: the header lacks {', '.join(missing)}")
     flags = fields["flags"].lower().split()
@@ -66,60 +48,81 @@ def read_raw(path):
         raise StressError(f"{path} holds complex data, not a transient run")
     if "real" not in flags or not set(flags) <= {"real", "padded", "unpadded"}:
         raise StressError(f"{path}: unknown flags '{fields['flags']}'")
-    count, points = _count(path, fields, "no. variables"), _count(path, fields, "no. points")
+    count, points, names = plot.nVariables, plot.nPoints, plot.get_trace_names()
     if points < 1:
         raise StressError(f"{path} holds no points")
-    if len(variables) != count:
-        raise StressError(f"{path}: {len(variables)} variables listed, not {count}")
-    if count < 2 or variables[0] != ("time", "time"):
-        raise StressError(f"{path} is not a transient run: its scale is {variables[0][0] if variables else 'missing'}")
+    if len(names) != count:
+        raise StressError(f"{path}: {len(names)} variables listed, not {count}")
+    for index, line in enumerate(plot.header[len(header) + 1:-1]):
+        if line.split()[:1] != [str(index)]:
+            raise StressError(f"{path}: variable {index} is not listed")
+    if count < 2 or names[0].lower() != "time":
+        raise StressError(f"{path} is not a transient run: its scale is {names[0] if names else 'missing'}")
+    if twice := sorted(name for name, times in Counter(name.lower() for name in names).items() if times > 1):
+        raise StressError(f"{path} lists {twice[0]} twice")
 
-    # read the values
-    payload = data[position:]
-    if kind == "binary":
+    # spicelib reads the points that the header declares and passes over what follows them
+    data = _data(path)
+    if plot.raw_type == "binary:":
         size = points * count * 8
-        if len(payload) < size:
-            raise StressError(f"{path} is truncated: {len(payload)} of {size} data bytes")
-        if len(payload) > size:
-            raise StressError(f"{path} holds {len(payload) - size} bytes after its data")
-        table = np.frombuffer(payload, dtype="<f8").reshape(points, count)
-    else:
-        try:
-            words = payload.decode("ascii").split()
-        except UnicodeDecodeError:
-            raise StressError(f"{path}: the values are not text") from None
-        if len(words) != points * (count + 1):
-            raise StressError(f"{path} holds {len(words)} words of values, not {points * (count + 1)}")
-        try:
-            rows = np.array(words, dtype=float).reshape(points, count + 1)
-        except ValueError:
-            raise StressError(f"{path}: a value is no real number") from None
-        if np.any(rows[:, 0] != np.arange(points)):
-            raise StressError(f"{path}: the points are not numbered in order")
-        table = rows[:, 1:]
-    if not np.all(np.isfinite(table)):
+        if len(data) < size:
+            raise StressError(f"{path} is truncated: {len(data)} of {size} data bytes")
+        if len(data) > size:
+            raise StressError(f"{path} holds {len(data) - size} bytes after its data")
+    elif len(data.split()) != points * (count + 1):
+        raise StressError(f"{path} holds {len(data.split())} words of values, not {points * (count + 1)}")
+
+    # read the values, as they are: spicelib's get_wave() returns the magnitude of time
+    _spicelib(path, lambda: plot.read_trace_data(names))
+    traces = [plot.get_trace(name) for name in names]
+    if traces[0].whattype.lower() != "time":
+        raise StressError(f"{path} is not a transient run: its scale is a {traces[0].whattype}")
+    if any(trace.data.dtype != np.float64 for trace in traces):
+        raise StressError(f"{path}: spicelib read values that are not real doubles")
+    if not all(np.all(np.isfinite(trace.data)) for trace in traces):
         raise StressError(f"{path}: a value is not finite")
-    time = table[:, 0]
+    time = np.asarray(traces[0].data)
     if np.any(np.diff(time) < 0):
         raise StressError(f"{path}: time runs backwards")
 
     # name the node voltages
     voltages = {}
-    for index, (name, quantity) in enumerate(variables[1:], 1):
-        if quantity != "voltage":
+    for trace in traces[1:]:
+        if trace.whattype.lower() != "voltage":
             continue
+        name = trace.name.lower()
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
         if node in voltages:
             raise StressError(f"{path} holds the node {node} twice")
-        voltages[node] = table[:, index]
+        voltages[node] = np.asarray(trace.data)
     return time, voltages
 
 
-def _count(path, fields, key):
+def _spicelib(path, read):
+    """What spicelib reads, or a StressError with its reason on one line."""
     try:
-        return int(fields[key])
-    except (KeyError, ValueError):
-        raise StressError(f"{path}: no number after '{key}:'") from None
+        return read()
+    except OSError as error:
+        raise StressError(f"cannot read {path}: {error.strerror}") from None
+    except KeyError as error:
+        # spicelib looks the header's fields up without a check
+        raise StressError(f"{path}: the header lacks {error.args[0]}") from None
+    except Exception as error:
+        # its own errors, and Python's and numpy's on what it parses without a check: garbled values or counts
+        reason = " ".join(str(error).split()).removeprefix("Invalid RAW file. ")
+        raise StressError(f"{path}: spicelib cannot read it: {reason[:200]}") from None
+
+
+def _data(path):
+    """The bytes after the header's line Binary: or Values:, where spicelib starts to read."""
+    try:
+        with open(path, "rb") as handle:
+            while line := handle.readline():
+                if line.rstrip(b"\r\n").lower() in (b"binary:", b"values:"):
+                    return handle.read()
+    except OSError as error:
+        raise StressError(f"cannot read {path}: {error.strerror}") from None
+    raise StressError(f"{path}: the header ends before Binary: or Values:")
 
 
 def _lines(path, title=False):

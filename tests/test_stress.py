@@ -1,6 +1,7 @@
 """Tests of the transistor stress measurement"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -53,11 +54,11 @@ def nodes(**changes):
     return {name: value for name, value in voltages.items() if value is not None}
 
 
-def write_raw(path, voltages, binary=True):
+def write_raw(path, voltages, binary=True, time=TIME):
     """A raw file as ngspice-45 writes it, with a branch current among the node voltages."""
     names = ["time"] + [f"v({name})" for name in voltages] + ["i(vsupply)"]
     kinds = ["time"] + ["voltage"] * len(voltages) + ["current"]
-    table = np.column_stack([TIME, *voltages.values(), np.full_like(TIME, -1e-3)])
+    table = np.column_stack([time, *voltages.values(), np.full_like(TIME, -1e-3)])
     header = ["Title: * stress test deck", "Date: Thu Jan  1 00:00:00  2026", "Command: ngspice-45",
               "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
               f"No. Points: {len(TIME)}", "Variables:"]
@@ -153,9 +154,55 @@ def test_garbled_ascii_value_fails(tmp_path):
     lines = path.read_text().split("\n")
     lines[300] = lines[300].replace("e", "x", 1)
     path.write_text("\n".join(lines))
-    with pytest.raises(stress.StressError, match="no real number"):
+    word = lines[300].split()[-1]
+    with pytest.raises(stress.StressError, match=f"cannot read it: .*'{re.escape(word)}'"):
         stress.read_raw(path)
     assert stress.main(arguments) == 1
+
+
+def bent(values, index, value):
+    values = values.copy()
+    values[index] = value
+    return values
+
+
+# the checks that spicelib does not make: it reads such files without a word
+SPOILED = {
+    "node twice": (lambda data, binary: data.replace(b"v(rfout)", b"V(RFIN_PAD)", 1), "lists v\\(rfin_pad\\) twice"),
+    "fewer points declared": (lambda data, binary: data.replace(b"No. Points: 4001", b"No. Points: 4000", 1),
+                              "bytes after its data|words of values"),
+    "bytes after the data": (lambda data, binary: data + (b"\0" * 8 if binary else b"\t1.0\n"),
+                             "bytes after its data|words of values"),
+    "two runs": (lambda data, binary: data + data, "holds 2 runs"),
+    "scale not time": (lambda data, binary: data.replace(b"\t0\ttime\ttime", b"\t0\tfrequency\tfrequency", 1),
+                       "not a transient run"),
+    "date missing": (lambda data, binary: data.replace(b"Date: ", b"Dated ", 1), "the header lacks date"),
+    "count missing": (lambda data, binary: data.replace(b"No. Points: 4001\n", b"", 1), "the header lacks No. Points"),
+    "variable misnumbered": (lambda data, binary: data.replace(b"\t2\tv(", b"\t3\tv(", 1), "variable 2 is not listed"),
+    "value not finite": (nodes(rfout=bent(np.full_like(TIME, 1.65), 7, np.nan)), "not finite"),
+    # spicelib's get_wave() returns the magnitude of time
+    "time backwards": (bent(TIME, 2, -TIME[2]), "time runs backwards"),
+}
+
+
+@pytest.mark.parametrize("binary", [True, False])
+@pytest.mark.parametrize("spoil", SPOILED)
+def test_spoiled_file_fails(tmp_path, capsys, binary, spoil):
+    edit, reason = SPOILED[spoil]
+    if callable(edit):
+        arguments = write_design(tmp_path, binary=binary)
+        path = tmp_path / "stress.raw"
+        path.write_bytes(edit(path.read_bytes(), binary))
+    elif isinstance(edit, dict):
+        arguments = write_design(tmp_path, voltages=edit, binary=binary)
+    else:
+        arguments = write_design(tmp_path, binary=binary)
+        write_raw(tmp_path / "stress.raw", nodes(), binary, time=edit)
+    with pytest.raises(stress.StressError, match=reason):
+        stress.read_raw(tmp_path / "stress.raw")
+    assert stress.main(arguments) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and re.match(f"stress: .*({reason})", err)
 
 
 def test_complex_file_fails(tmp_path):
