@@ -1,41 +1,7 @@
-* Enable harness: the stack over the whole run, the gates after EN falls, and the waves for the enable measurement
+* Enable harness: the carrier benches' sources with the enable measurement
 
 .include "../spice/jabifa_top.spice"
 
 .include "rf_sources.inc"
 
-.save v(rfout) v(en) v(xdut.d) v(xdut.xswitch.sb) v(xdut.xswitch.sa) v(xdut.xswitch.da)
-.save v(xdut.ga) v(xdut.gb) v(period_node) v(en_fall_node) v(end_node)
-ven_fall en_fall_node 0 {en_fall}
-
-.control
-run
-let period = v(period_node)[0]
-let end_time = v(end_node)[0]
-let fall = v(en_fall_node)[0]
-
-* peak drain-source voltage of each stack device over the whole run
-let cascode_b = v(xdut.d) - v(xdut.xswitch.sb)
-let cascode_a = v(xdut.xswitch.da) - v(xdut.xswitch.sa)
-let peaks = vector(4)
-let peaks[0] = vecmax(v(xdut.xswitch.sb))
-let peaks[1] = vecmax(v(xdut.xswitch.sa))
-let peaks[2] = vecmax(cascode_b)
-let peaks[3] = vecmax(cascode_a)
-let vds_stack_v = vecmax(peaks)
-
-* gates from two periods after EN falls
-let released = fall + 2 * period
-meas tran ga_off max v(xdut.ga) from=$&released to=$&end_time
-meas tran gb_off max v(xdut.gb) from=$&released to=$&end_time
-let gate_off_v = ga_off + (gb_off - ga_off) * (gb_off gt ga_off)
-print vds_stack_v gate_off_v
-
-* write the uniform grid for the enable measurement, and the nodes of its curves
-linearize v(rfout) v(en) v(xdut.gb) v(xdut.d)
-set wr_singlescale
-set wr_vecnames
-wrdata enable.txt v(rfout) v(en)
-wrdata enable_nodes.txt v(en) v(xdut.gb) v(xdut.d) v(rfout)
-rusage all
-.endc
+.include "en_measure.inc"

@@ -18,9 +18,11 @@ rvdd vdd_wire vdd 0.1
 vrange range_pin 0 {range*vdd}
 
 * enable pin from the battery rail through 1 kohm, high from the start unless
-* a deck sets en_start=0; it rises at en_rise and falls at en_fall with 50 ps edges
-.param en_start=1 en_rise=1p en_fall=1 en_edge=50p
-ven en_source 0 pwl(0 {en_start*vdd} {en_rise} {en_start*vdd} {en_rise+en_edge} {vdd} {en_fall} {vdd} {en_fall+en_edge} 0)
+* a deck sets en_start=0; it rises at en_rise, falls at en_fall and rises
+* again at en_again, with 50 ps edges
+.param en_start=1 en_rise=1p en_fall=1 en_again=2 en_edge=50p
+ven en_source 0 pwl(0 {en_start*vdd} {en_rise} {en_start*vdd} {en_rise+en_edge} {vdd} {en_fall} {vdd} {en_fall+en_edge} 0
++ {en_again} 0 {en_again+en_edge} {vdd})
 ren en_source en 1k
 
 * carrier, cancelled by a second source at the stop

@@ -5,21 +5,21 @@
 vdrain drain 0 dc {vdd} ac 1
 vcas vcas 0 {vdd}
 venable en 0 {vdd}
-xoff drain 0 0 vcas en 0 jabifa_switch
+xoff drain 0 0 vcas en 0 tap_off jabifa_switch
 
 * segment B alone, 20 mA into the drain
 vgate_on gate_on 0 {vdd}
 idrain_b 0 drain_b 20m
-xon_b drain_b 0 gate_on vcas en 0 jabifa_switch
+xon_b drain_b 0 gate_on vcas en 0 tap_b jabifa_switch
 
 * segment A alone, 5 mA into the drain
 idrain_a 0 drain_a 5m
-xon_a drain_a gate_on 0 vcas en 0 jabifa_switch
+xon_a drain_a gate_on 0 vcas en 0 tap_a jabifa_switch
 
 * off stage swept over the class-F drain swing, 0.05 V to 2 VPA in 200 ps
 vswing drain_swing 0 pwl(0 0.05 1n 0.05 1.2n {2*vdd} 2n {2*vdd})
 vswing_level swing_level 0 {2*vdd - 0.05}
-xswing drain_swing 0 0 vcas en 0 jabifa_switch
+xswing drain_swing 0 0 vcas en 0 tap_swing jabifa_switch
 
 .control
 op

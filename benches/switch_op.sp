@@ -6,7 +6,7 @@
 vdrain drain 0 {vdd}
 vcas vcas 0 {vdd}
 venable en 0 {vdd}
-xoff drain 0 0 vcas en 0 jabifa_switch
+xoff drain 0 0 vcas en 0 tap jabifa_switch
 
 .control
 op

@@ -14,7 +14,7 @@ vcas vcas 0 {vcas_low}
 venable en 0 {vdd}
 idrain 0 d {idrain}
 vlevel level 0 {idrain}
-xdut d ga gb vcas en 0 jabifa_switch
+xdut d ga gb vcas en 0 tap jabifa_switch
 
 .control
 op

@@ -200,9 +200,9 @@ ven en_source 0 {{vdd}}
 ren en_source EN 1k
 vrf carrier 0 sin(0 {{amplitude}} 2.45g 0 0 0)
 rsource carrier RFIN 50
-xdriver RFIN RANGE EN READY IDRV GA GB RUN VDD 0 jabifa_driver
-xbias VDD_BIAS 0 IDRV VCAS RUN READY jabifa_bias
-xswitch D GA GB VCAS RUN 0 jabifa_switch
+xdriver RFIN RANGE EN READY IDRV GA GB RUN PREP VDD 0 jabifa_driver
+xbias VDD_BIAS 0 IDRV VCAS RUN READY CT PREP jabifa_bias
+xswitch D GA GB VCAS RUN 0 CT jabifa_switch
 vdrain D 0 {{vdd}}
 {loads}
 .save v(rfin) i(vrf) v(ga) v(gb) i(vvdd) i(vvbias) v(vcas)
@@ -305,8 +305,8 @@ vcas VCAS 0 {vcas:.6f}
 {body}
 vsense_b drain_b sense_b 0
 vsense_a drain_a sense_a 0
-xb sense_b 0 gb VCAS VCAS 0 jabifa_switch
-xa sense_a ga 0 VCAS VCAS 0 jabifa_switch
+xb sense_b 0 gb VCAS VCAS 0 tap_b jabifa_switch
+xa sense_a ga 0 VCAS VCAS 0 tap_a jabifa_switch
 .save v(ga) v(gb) v(xb.gcb) v(xa.gca) v(drain_b) v(drain_a) i(vsense_b) i(vsense_a)
 .tran {PERIOD / 64:.6e} {20 * PERIOD:.6e} 0 2p
 .control
@@ -343,10 +343,10 @@ vgate gate 0 0
 vdrain drain 0 0
 vsense_b drain drain_b 0
 vsense_a drain drain_a 0
-xb drain_b 0 gate cascode_b VCAS 0 jabifa_switch
-xa drain_a gate 0 cascode_a VCAS 0 jabifa_switch
+xb drain_b 0 gate cascode_b VCAS 0 tap_b jabifa_switch
+xa drain_a gate 0 cascode_a VCAS 0 tap_a jabifa_switch
 vswing swing 0 pwl(0 0 1n 0 1.2n {drain_top:.4f} 2n {drain_top:.4f})
-xoff swing 0 0 VCAS VCAS 0 jabifa_switch
+xoff swing 0 0 VCAS VCAS 0 tap_off jabifa_switch
 .control
 dc vdrain 0 {drain_top:.4f} 0.1 vgate 0 {gate_top:.4f} 0.1
 set wr_singlescale

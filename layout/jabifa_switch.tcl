@@ -444,6 +444,10 @@ port_label VCAS metal4 $x_vcas $y_bottom [expr {$x_vcas + $net_spine}] [expr {$y
 port_label EN metal1 [expr {$x_en - 0.4}] $en_bottom [expr {$x_en + 0.4}] $y_top 5
 port_label VSS metal3 0.5 0 [expr {$x_right - 0.5}] $bus_height 6
 
+# CT on XRGD1's riser to XRGD2, for the bias block's clamp-gate judge
+lassign [lying_pad XRGD1 right] dx1 dy1 dx2 dy2
+port_label CT metal1 [expr {$dx2 - 1.0}] $dy1 $dx2 [expr {$y_rd2 + 0.125}] 7
+
 # Label the inner nets that the benches probe
 foreach {net x y} [list sb $x_b [expr {($y_s + $y_c) / 2.0}] sa $x_a [expr {($y_s + $y_c) / 2.0}] \
         da $x_a [expr {$y_c + 1.0}] gcb [expr {$x_gcb + 0.6}] [expr {$y_low + 3.0}] \

@@ -1,6 +1,6 @@
 * JABIFA gate driver
 
-.subckt jabifa_driver RFIN RANGE EN READY IDRV GA GB RUN VDD VSS
+.subckt jabifa_driver RFIN RANGE EN READY IDRV GA GB RUN PREP VDD VSS
 
 * supply header and filter
 * The chain runs from VDDI behind XHDR and XRDEC, so the bond wire sees a
@@ -101,6 +101,25 @@ XRH R RHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XGAH GA RHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps GA at VSS once VDDI is down
 XGBH GB RHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ keeps GB at VSS once VDDI is down
 
+* wake-up judges
+* PREP tells the bias that VDDI is within about 0.3 V of VDD, where XVJP
+* no longer outpulls a quarter unit of IDRV, that R has risen to about
+* 0.45 V, where XRJN outpulls its weak pull-up, and that the power-up hold
+* has let go of IN. R is the replica's diode node and settles within a
+* nanosecond of VDDI, and XCR keeps the carrier off it. While HOLD fades,
+* IN is pulled down and the first gate pulses come short and late, which
+* overstresses the cascodes after a fast supply ramp with the carrier on.
+XVJP VLOW VDDI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=3.63 as=3.63 pd=26.5 ps=26.5 $ wide, so it trips well under its threshold
+XVJN VLOW IDRV VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 uA
+XRJN RLOW R VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt as the replica's own pull-down
+XRJP RLOW VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, about 1 uA while the bias runs
+XPJP1 PREPS VLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NOR of VLOW, RLOW and HOLD
+XPJP2 PREPT RLOW PREPS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NOR of VLOW, RLOW and HOLD
+XPJP3 PREP HOLD PREPT VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NOR of VLOW, RLOW and HOLD
+XPJN1 PREP VLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR of VLOW, RLOW and HOLD
+XPJN2 PREP RLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR of VLOW, RLOW and HOLD
+XPJN3 PREP HOLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt as XNCL, so PREP waits until XNCL is nearly off
+
 * input inverter
 XP1 X IN VDDI VDDI sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4 $ lvt for ss_cold 1.35 V, sets the idle current
 XN1 X IN FOOT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ current set by the footer
@@ -167,4 +186,7 @@ CWWA WA VSS 3f
 CWA1 A1 VSS 5f
 CWIDRV IDRV VSS 5f
 CWVDDI VDDI VSS 20f
+CWVLOW VLOW VSS 2f
+CWRLOW RLOW VSS 2f
+CWPREP PREP VSS 3f
 .ends jabifa_driver

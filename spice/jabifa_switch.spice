@@ -1,5 +1,5 @@
 * JABIFA output switch
-.subckt jabifa_switch D GA GB VCAS EN VSS
+.subckt jabifa_switch D GA GB VCAS EN VSS CT
 
 * Junction areas: nf fingers of width wf = w/nf on 0.29 um diffusion strips,
 * drain on nf/2 strips and source on nf/2+1, so ad = nf/2*wf*0.29,
@@ -24,9 +24,9 @@ XRB VCAS gcb VSS sky130_fd_pr__res_high_po w=5 l=6.4 $ about 500 ohm, gate time 
 * drain peak at ff_cold 1.65 V. The shift keeps the low excursion that turns
 * them on at ss_cold 1.35 V and takes 0.3 V off the high one.
 XCG D clamp_gate sky130_fd_pr__cap_mim_m3_1 w=24 l=10.67 $ 0.52 pF, six times the clamps' gates, so clamp_gate follows about 0.9 of D
-XRGU VCAS clamp_gate VSS sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm, with XRGD1 and XRGD2 sets 0.8 VCAS for 16 uA
-XRGD1 clamp_gate clamp_tap VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, half of the lower leg, so that each half lies along the D bus
-XRGD2 clamp_tap clamp_foot VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, 8 ns with XCG, twenty periods of the carrier
+XRGU VCAS clamp_gate VSS sky130_fd_pr__res_high_po w=0.35 l=20.6 $ 20 kohm, with XRGD1 and XRGD2 sets 0.8 VCAS at 12 uA to 14 uA over the corners
+XRGD1 clamp_gate CT VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, half of the lower leg, so that each half lies along the D bus
+XRGD2 CT clamp_foot VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, 8 ns with XCG, twenty periods of the carrier
 
 * divider cut-off
 * With EN low the divider carries no current and clamp_gate rests at VCAS, so

@@ -6,9 +6,9 @@
 .include "jabifa_network.spice"
 
 .subckt jabifa_top VPA VDD VSS RFIN RANGE EN RFOUT
-xdriver RFIN RANGE EN READY IDRV GA GB RUN VDD VSS jabifa_driver
-xswitch D GA GB VCAS RUN VSS jabifa_switch
-xbias VDD VSS IDRV VCAS RUN READY jabifa_bias
+xdriver RFIN RANGE EN READY IDRV GA GB RUN PREP VDD VSS jabifa_driver
+xswitch D GA GB VCAS RUN VSS CT jabifa_switch
+xbias VDD VSS IDRV VCAS RUN READY CT PREP jabifa_bias
 xnetwork VPA D RFOUT VSS jabifa_network
 
 * wire loads between blocks
@@ -18,4 +18,6 @@ cwire_idrv IDRV VSS 5f
 cwire_vcas VCAS VSS 10f
 cwire_run RUN VSS 10f
 cwire_ready READY VSS 5f
+cwire_ct CT VSS 10f
+cwire_prep PREP VSS 5f
 .ends jabifa_top

@@ -15,7 +15,7 @@ JABIFA is a 2.45 GHz class-F power amplifier IP on SKY130 for the Bluetooth Low 
 
 The carrier is AC-coupled into an inverter that is biased from a replica just below its trip point, and a chain of paired stages squares it and drives the gates of two cascoded switch segments. The driver runs from its own rail behind a damped RC filter, so its edge currents do not ring the supply. In the low range RANGE holds segment B off, and segment A alone drives the load through its ballast resistor. Each cascode gate follows the drain through the cascode's overlap capacitance, and a PMOS clamp holds it at VCAS while the stack conducts. The clamps' gates follow the drain through a MIM onto a node biased at 0.8 VCAS, which keeps their oxide under 2 V. The output network shorts 2f0 and opens 3f0 at the drain with the drawn stage's output capacitance absorbed, and matches the drain load to 50 ohm. With no carrier both gates rest low and the stage draws no drain current.
 
-EN low powers the amplifier down. A header cuts the driver's rail and empties it, the bias pulls its mirror gate to VDD, holds VCAS at VDD and raises no READY, the clamp divider is cut, and GA and GB are held at VSS once the driver's rail is down. A carrier at RFIN then moves nothing at the output. EN high starts the bias with a kick that lasts until a unit of its mirror outpulls a reference resistor, the VCAS hold then lets go, and READY, taken from that hold's own gate, lets the chain's first pulses through. EN only blocks the start of a gate pulse, at the first stage after the range gate, and a pulse that has started runs to its end, so the last pulse is never cut.
+EN low powers the amplifier down. A header cuts the driver's rail and empties it, the bias pulls its mirror gate to VDD, holds VCAS at VDD and raises no READY, the clamp divider is cut, and GA and GB are held at VSS once the driver's rail is down. A carrier at RFIN then moves nothing at the output. A power-down that has begun runs until the bias is off, whatever EN does meanwhile, so every wake-up starts from the same state. EN high then starts the bias with a kick that lasts until a unit of its mirror outpulls a reference resistor. READY, which releases the VCAS hold and lets the chain's first pulses through, rises only once the bias is valid, the clamp gate has settled (a comparator reads the clamp divider's middle, CT, against a matching divider of VCAS), VCAS is near VDD, and the driver reports its rail, its input bias and the end of its power-up hold (PREP). READY then holds until EN falls. EN only blocks the start of a gate pulse, at the first stage after the range gate, and a pulse that has started runs to its end, so the last pulse is never cut.
 
 The datasheet, doc/datasheet.md, gives the results per corner, the model, the input drive range, the sweeps and what is not met.
 
@@ -107,10 +107,10 @@ The half-width switch moves the figures that the model takes from its block runs
 | spice/jabifa_driver.spice, jabifa_switch.spice, jabifa_bias.spice, jabifa_network.spice | The four blocks, one subcircuit a file |
 | spice/jabifa_top.spice | The blocks connected, included by the benches |
 | layout/jabifa_switch.tcl, layout/plot_layout.py | Magic script that draws the switch stage, and the plot of it in doc/ |
-| benches/ | ngspice decks: acceptance, mismatch, startup, bias_loop, powerdown, enable, shutdown and pd_stress, the switch's on-resistance, its device and drain terms for the tuning, and the crossings configuration |
+| benches/ | ngspice decks: acceptance, mismatch, startup, startup_rf, bias_loop, powerdown, enable, en_pulse, en_abort, shutdown and pd_stress, the switch's on-resistance, its device and drain terms for the tuning, and the crossings configuration |
 | jabifa/tuning.py | Harmonic tuning: C_out, the 3f0 absorbing inductance, the network values and the low-range ballast |
 | jabifa/fourier.py | Output power, harmonics, efficiencies and supply power from the settled carrier cycles |
-| jabifa/enable.py, jabifa/enableplot.py | Wake-up time, overshoot and power-down output from the enable bench, and its curves |
+| jabifa/enable.py, jabifa/enableplot.py | Wake-up time, overshoot and power-down output from the enable bench, the re-wake after an EN pulse or an aborted wake-up (--rewake), the wake-up after a supply ramp with the carrier (--ramp), and the enable bench's curves |
 | jabifa/stress.py | Peak voltage across any two terminals of every transistor of a block, from an ngspice raw file |
 | jabifa/crossings.py, jabifa/cputime.py | The crossings report and the CPU time of each bench |
 | model/jabifa_pa.va | Verilog-A model of the whole amplifier, compiled by OpenVAF |
@@ -128,6 +128,8 @@ The output network is generated. `make tune` draws the switch, extracts it, runs
 ## Using it
 
 You need ngspice, OpenVAF, Magic, the SKY130 kit under $PDK_ROOT (default /opt/pdk), Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command that the project is judged by. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+The stress measurement reads ngspice raw files with spicelib's RawRead (spicelib 1.6, GPL-3.0, a tool of the flow that is not part of the IP). On the pd_stress run at tt and 1.65 V it gives the same voltages as the parser that the project used before, bit for bit, from the binary file and from an ascii copy (driver_oxide_v 1.7424 V, XRH's drain to gate). RawRead reads only the points that the header declares and accepts non-finite values, more than one run in a file and a name listed twice, so jabifa/stress.py still checks each of these itself and fails on them.
 
 Run the main job, the acceptance bench at tt in both ranges:
 

@@ -126,6 +126,18 @@ The figures below come from one-off `signoff sim` runs of the project's acceptan
 
 **A lone gate pad broke the metal1 area rule.** The generator's gate pad on a 2 um single-finger nfet is 0.29 um by 0.23 um, under met1.6's 0.083 um2 when nothing else joins it. The unused pad of XEN is widened to 0.5 um.
 
+## Wake-up from any state
+
+The figures below come from `signoff sim` runs of the en_pulse, en_abort, enable and startup_rf decks at one corner each (switch extracted), and from one-off copies of those decks with the bias, switch and driver nodes saved.
+
+**A 2 ns EN pulse left the amplifier dead.** With the power-down mode as it first landed, EN low for 2 ns at ss, -20 C and 1.65 V emptied the beta multiplier's diode node (0.52 V to 0.08 V within 2 ns) while the mirror gate moved only from 0.94 V to 0.99 V. OK was still high when EN returned, so OKL set again at once and the kick never fired. The loop slid to its zero state, OK fell 12 ns to 22 ns later, and the output stayed near -100 dBm to the end of the run. A power-down now runs to completion: PEND is set while EN is low and clears only once EN is high and the valid detector, with XMOK2 added, reads the mirror under about 8 % of its running current. The same pulse now re-wakes in 37 ns, within 0.01 dB of the output before it.
+
+**An aborted wake-up overstressed the cascode.** With READY taken from the valid flag alone, EN falling 60 ns into a wake-up at tt and rising 20 ns later drove the stack to 2.155 V, with the drain at 3.72 V about 7 ns after EN's second rise, because READY came while the clamp gate was still on its way down from VCAS. READY now also waits for the clamp gate, judged at the middle of the clamp divider (CT) against a matching divider of VCAS, and for VCAS and the driver's rail and input bias. The same case now peaks at 1.69 V, set by the carrier's first cycles.
+
+**The clamp-gate judge first tripped at an inverter's threshold.** With the comparator's mirror output read directly by an inverter, CMP had to rise about 0.3 V above its balance level before the judge tripped, so its offset moved with the inverter's threshold over the corners, and at ss, -20 C and 1.65 V CMP reached 0.7 V only 15 ns after CT had crossed CREF. A second stage, whose NMOS is twice the mirror's diode and whose load is the tail's current, now trips where the pair balances. The re-wake did not get shorter (56.5 ns against 56.9 ns after a 10 ns pulse there), because the clamp gate's own settling, about 2.4 time constants of 8 ns to 10 ns after EN rises, takes most of it.
+
+**The re-wake misses its 50 ns target.** The clamp divider is cut in power-down, so the clamp gate rises toward VCAS and has to settle back after every power-down longer than a few nanoseconds. With the judge, the re-wake takes 26 ns to 68 ns against the plan's 50 ns target and the 100 ns limit, and the wake-up from a long power-down 87 ns at ss, -20 C and 1.35 V against 28 ns before. Keeping the divider's 13 uA on in power-down would break the 1 uA limit, so the miss is listed.
+
 ## Bias
 
 **The start-up branch is not needed in the benches' ramps.** While choosing a planted fault, the start-up pull-down XM16 was tied to DIODE and to IDRV in place of PG, and XM7's gate to PG: in one-off startup runs at tt, ss_cold and ff_hot the bias still reached its operating point within 0.03 % after both ramps, because the ramps themselves start the loop. The startup rows therefore show that the bias starts, not that the branch is what starts it. The planted fault draws the 4:1 pair the wrong way round instead, which the start-up row catches at ss_cold.
