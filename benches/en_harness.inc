@@ -4,4 +4,8 @@
 
 .include "rf_sources.inc"
 
+* The power-down completion latch also balances at its midpoint, which the
+* operating point can find, so guide it to the state that EN sets.
+.nodeset v(xdut.xbias.xcore.on)={en_start*vdd}
+
 .include "en_measure.inc"

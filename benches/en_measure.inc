@@ -1,5 +1,7 @@
-* Enable measurement: the stack over the whole run, the gates after EN falls, and the waves for the enable
-* measurement, for a deck with xdut and the timing sources of rf_sources.inc and the .params en_fall and en_again
+* Enable measurement
+
+* The including deck provides xdut, period_node and end_node, and the
+* parameters en_fall and en_again.
 
 .save v(rfout) v(en) v(xdut.d) v(xdut.xswitch.sb) v(xdut.xswitch.sa) v(xdut.xswitch.da)
 .save v(xdut.ga) v(xdut.gb) v(period_node) v(en_fall_node) v(en_again_node) v(end_node)

@@ -4,6 +4,10 @@
 
 .include "rf_sources.inc"
 
+* The power-down completion latch also balances at its midpoint, which the
+* operating point can find, so guide it to the state that EN sets.
+.nodeset v(xdut.xbias.xcore.on)={en_start*vdd}
+
 .save v(rfout) v(supply) i(vvpa) i(vvdd) v(rfin) i(vrf)
 .save v(xdut.d) v(xdut.xswitch.sb) v(xdut.xswitch.sa) v(xdut.xswitch.da)
 .save v(xdut.xswitch.gcb) v(xdut.xswitch.gca) v(xdut.ga) v(xdut.gb) v(xdut.vcas)

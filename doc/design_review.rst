@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). The amplifier at typical was then reviewed in one-off runs of its acceptance deck with extra nodes saved (8 to 11), and the changed plan, with the damped driver supply, the new clamp drive and the drawn switch, got one more review by hand calculation and single-device runs (R1 to R8). The model's drive sweep on the transistors then found one more case (S1). The power-down plan was reviewed by reading and hand calculation against the netlists of that time (P1 to P5). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI. Figures marked CI come from CI's ``signoff run`` of this revision, with the switch extracted from its layout and the other blocks as schematics.
+The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). The amplifier at typical was then reviewed in one-off runs of its acceptance deck with extra nodes saved (8 to 11), and the changed plan, with the damped driver supply, the new clamp drive and the drawn switch, got one more review by hand calculation and single-device runs (R1 to R8). The model's drive sweep on the transistors then found one more case (S1). The power-down plan was reviewed by reading and hand calculation against the netlists of that time (P1 to P5), and so was the plan for a wake-up from any state, against the netlists and measured runs of the landed power-down mode (E1 to E5). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI. Figures marked CI come from CI's ``signoff run`` of this revision, with the switch extracted from its layout and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +145,35 @@ The plan was reviewed before the circuits were designed, by working concrete cas
    * - P5
      - The enable bench is shorter than its limit. With a 500 ns limit the bench would need about 1,350 cycles, beyond the CI budget.
      - A check that cannot run within CI
-     - The wake-up limit is 300 ns, the bench holds EN high for 340 ns, and the stack row runs at 1.65 V only. The wake-up takes 28.1 ns at the slowest corner, so the bench's settled window lies far inside EN's high time.
+     - The wake-up limit is 300 ns, the bench holds EN high for 200 ns (E2), and the stack row runs at 1.65 V only.
      - Now: the enable bench at every corner and at 1.65 V, with its CPU time printed by CI.
-
+   * - E1
+     - A wake-up that never happens passes the wake-up rows. The enable measurement took the settled level from the last cycles before EN falls and checked only that it was steady, so steady carrier feedthrough read as settled.
+     - Wake-up and pulse rows cannot fail on a dead amplifier
+     - The enable bench prints its settled output. The pulse measurement fails when the output after the re-wake settles more than 0.5 dB below the output before EN fell, and the aborted wake-up and the supply ramp print theirs.
+     - Now: project rows wake_settled (every corner), abort_settled and ramp_settled, each at least 6 dBm, the pulse bench's own check, and tests/test_rewake.py with a dead amplifier. CI: «E1».
+   * - E2
+     - With EN high for 120 ns the enable bench could read wake-ups up to about 112 ns only, against the 150 ns target.
+     - A design within its limit fails CI
+     - The enable bench holds EN high for 200 ns and reads wake-ups up to about 190 ns. A longer one fails the bench. The pulse bench's 120 ns tail carries a re-wake limit of 100 ns.
+     - Now: wakeup_time at every corner. CI: «E2».
+   * - E3
+     - The pulse rows skipped the measured failures: tt ran only at 1.65 V, ff_cold was left out, and the widths left out the 2 ns collapse.
+     - The stack row could fail at tt and ff_cold while CI passed
+     - The pulse and abort rows run at tt 1.5 V, ff_cold 1.65 V and ss_cold 1.65 V, with EN low for one carrier period, 2 ns, 10 ns, 30 ns and 100 ns, and with EN falling 8 ns (before READY) and 40 ns (after the first pulses) into a wake-up.
+     - Now: pulse_vds, pulse_rewake, abort_vds and abort_rewake with their ss_cold rows. CI: «E3».
+   * - E4
+     - Clearing the valid flag does not give a defined start. After 2 ns of EN low at ss_cold 1.65 V the mirror gate is still near its running level, a fresh flag reads true at once and the kick lasts about 0.1 ns, while the diode node has already been emptied.
+     - A transmitter that stays dead after an EN glitch
+     - A power-down once begun runs until the bias is off. PEND is set while EN is low and clears only once EN is high and the valid detector, with a second probe of about three mirror units switched in, reads the mirror under about 8 % of its running current. Only then does the bias see EN (ON), and the kick fires.
+     - Now: pulse_rewake at one carrier period and 2 ns. CI: «E4».
+   * - E5
+     - READY judged from nodes that the pulses move. Once the chain runs, the clamp gate follows 0.9 of the drain swing and VDDI gives about 2 pC a cycle, so a continuous judgment would drop READY at the first pulse.
+     - Every wake-up row at every corner
+     - READY is a latch: it rises once the bias is valid, a comparator reads the clamp divider's middle (CT) within 0.018 VCAS of its settled level, VCAS is within about 0.3 V of VDD, and the driver's PREP says that VDDI and R are up and the power-up hold has let go, and it then holds until EN falls. The judges run only while ON is high and READY low.
+     - Now: the pulse and abort rows, enable_vds and ramp_vds. CI: «E5».
+   * - E6
+     - Found by the supply-ramp bench after the review. After a 10 ns supply ramp with the carrier present at ff_cold 1.65 V, READY rose while the power-up hold was fading, IN was still pulled down, and the first gate pulses came short and late, so cascode B reached 2.09 V.
+     - Blocks the stack at power-up with the carrier present
+     - The driver's PREP also waits for HOLD to fall under an lvt threshold, as the hold's own pull-down on IN has.
+     - Now: ramp_vds and ramp_settled at ss_cold, ff_cold and ff_hot. CI: «E6».

@@ -127,23 +127,30 @@ XJBP JUDGEB JUDGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.244 as=
 
 * clamp-gate judge
 * CT is the middle of the switch's clamp divider, half of the clamp gate.
-* CREF divides VCAS alike with a shorter upper leg, 0.413 against 0.404, so
-* CMB falls once the clamp gate is within 0.018 VCAS (30 mV at 1.65 V) of
-* its settled 0.8 VCAS, about 2.4 of its 8 ns time constants from VCAS.
-XRCU VCAS CREF VSS sky130_fd_pr__res_high_po w=0.35 l=62.2 $ 58 kohm
+* CREF divides VCAS alike with a shorter upper leg, 0.420 against 0.404, so
+* CMB falls once the clamp gate is within 0.032 VCAS (53 mV at 1.65 V) of
+* its settled 0.8 VCAS, about 1.8 of its 8 ns time constants from VCAS.
+* The margin is about eight times the spread of the two dividers and the
+* pair, since a judge that never trips leaves the amplifier dead.
+* Once READY is up CMB is held low, not high. A judge that read unsettled
+* when READY cut it off gave READY a second level near half the supply at
+* the operating point, which some mismatch samples found.
+XRCU VCAS CREF VSS sky130_fd_pr__res_high_po w=0.35 l=60.4 $ 56 kohm
 XRCD CREF CFOOT VSS sky130_fd_pr__res_high_po w=0.35 l=42.6 $ 40 kohm, as XRGD2 in the switch
 XRCS CFOOT JUDGE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the switch's XEN, so the two ratios match
-XCTL CTS PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ quarter unit, 2.5 uA tail
+XCTL CTS PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ half unit, 5 uA tail
 XCTS CTAIL JUDGEB CTS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail off outside the judge
-XCPA CMP CT CTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS pair, since CT sits near 0.4 VCAS
-XCPB CNB CREF CTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS pair
-XCNB CNB CNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-XCNA CMP CNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XCPA CMP CT CTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ PMOS pair, since CT sits near 0.4 VCAS; 8 um2 for matching, 65 fF on CT
+XCPB CNB CREF CTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ PMOS pair
+XCNB CNB CNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 4 um2 for matching
+XCNA CMP CNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 4 um2 for matching
 XCPD CMP JUDGEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds CMP low outside the judge
-XC2N CMB CMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second stage, twice XCNB, so it trips where the pair balances
-XC2P CMBS PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ quarter unit, the tail's current
+XC2N CMB CMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second stage, twice XCNB, so it trips where the pair balances
+XC2P CMBS PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ half unit, the tail's current
 XC2S CMB JUDGEB CMBS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off outside the judge
-XC2U CMB JUDGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds CMB high outside the judge
+XC2U CMB ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds CMB high in power-down, so a wake-up starts unjudged
+XC2D CMB JUDGEB CMBD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds CMB low once READY is up
+XC2E CMBD ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds CMB low once READY is up
 
 * VCAS judge
 * VCB is high while VCAS is more than about 0.3 V under VDD, where XVCP

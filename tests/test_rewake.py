@@ -1,4 +1,4 @@
-"""Tests of the re-wake measurement (EN pulse and aborted wake-up) and of the wake-up after a supply ramp"""
+"""Tests of the re-wake and supply-ramp measurements"""
 
 import math
 

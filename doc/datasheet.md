@@ -112,28 +112,31 @@ In the high range both segments switch, and segment B carries most of the curren
 
 Pull EN low and the amplifier powers down whatever RANGE and RFIN do. The driver's chain loses its supply through a header and its rail is emptied, the bias stops and holds VCAS at VDD, the clamp divider is cut, and once the driver's rail is down GA and GB are held at VSS and the input node is tied to VSS through its bias resistor. You can leave the carrier on at RFIN, since it moves nothing at the output.
 
-Drive EN high and the bias starts at once, kicked until one unit of its mirror outpulls a reference resistor. VCAS is then handed from its hold to the bias, and the driver lets the first gate pulses through only after that hand-over (READY). The release is set by the bias itself, not by a delay. Drive EN low again and the chain stops at the start of the next gate pulse: a pulse that has started always runs to its end, so the drain is never cut off at full current. EN may fall during a wake-up, and the amplifier then returns to power-down. With EN low at power-up nothing starts, and with EN tied high the power-up hold and the bias start-up work as before.
+A power-down that has begun always runs until the bias is off, even if EN returns at once, so every wake-up starts from the same state. Drive EN high and the bias then starts with a kick that lasts until one unit of its mirror outpulls a reference resistor. The driver lets the first gate pulses through only after READY, which rises once the bias is valid, the clamp gate has settled to within 0.032 VCAS of its level, VCAS is near VDD, and the driver's rail, its input bias and its power-up hold are where the first pulses need them. READY then holds until EN falls. The release is judged from those nodes, not from a delay, so a short power-down, a glitch shorter than a carrier period or a wake-up aborted by EN falling again all end in the same clean wake-up. Drive EN low again and the chain stops at the start of the next gate pulse: a pulse that has started always runs to its end, so the drain is never cut off at full current. With EN low at power-up nothing starts, and with EN tied high the power-up hold and the bias start-up work as before.
 
-The table gives the figures per corner from CI's `signoff run` of this revision (switch extracted). The powerdown bench averages the supply current of both rails over the last microsecond of a 3 us transient with EN low and no carrier. The enable bench drives a 0 dBm carrier throughout, holds EN low for 20 ns, high for 340 ns and low for 20 ns, and measures the wake-up from EN's edge to the first cycle after which every cycle stays within 1 dB of the settled output, in the high range. Its stack peak runs at 1.65 V at every corner.
+The table gives the figures per corner from CI's `signoff run` of this revision (switch extracted). The powerdown bench averages the supply current of both rails over the last microsecond of a 3 us transient with EN low and no carrier. The enable bench drives a 0 dBm carrier throughout, holds EN low for 20 ns, high for 200 ns and low for 20 ns, and measures the wake-up from EN's edge to the first cycle after which every cycle stays within 1 dB of the settled output, in the high range. Its stack peak runs at 1.65 V at every corner.
 
-| Corner | Power-down current | Wake-up | Stack peak, EN edges, 1.65 V | Output in power-down | Overshoot | Idle current, EN high, no carrier |
-|---|---|---|---|---|---|---|
-| tt, 1.5 V, 27 C | 1.0 nA | 13.0 ns | 1.970 V | -108.0 dBm | under 0.01 dB | 317 uA |
-| ss, 1.35 V, -20 C | 0.4 nA | 28.1 ns | 1.965 V | -109.5 dBm | under 0.01 dB | 90 uA |
-| ss, 1.35 V, 85 C | 6.4 nA | 27.3 ns | 1.939 V | -108.1 dBm | under 0.01 dB | 166 uA |
-| ff, 1.65 V, -20 C | 0.7 nA | 9.8 ns | 1.898 V | -108.7 dBm | under 0.01 dB | 595 uA |
-| ff, 1.65 V, 85 C | 108 nA | 13.0 ns | 1.812 V | -105.8 dBm | under 0.01 dB | 710 uA |
-| Limit | at most 1 uA | at most 300 ns | at most 2.0 V | at most -47 dBm | at most 1 dB | none |
+«CORNER_TABLE»
 
-The output limit in power-down is the receiver spurious limit from 1 GHz to 12.75 GHz of the European harmonised standard for wideband transmission systems in the 2.4 GHz band. The idle current with EN high comes from the startup bench, 2 us after the slow supply ramp. The least margin is 0.030 V of stack voltage at tt and 1.65 V, in the first carrier cycles after READY, where the first full-height gate pulses drive the drain to 3.36 V while VCAS sags from 1.65 V to 1.54 V with the clamps' first charge. Two carrier periods after EN falls, GA and GB are at most 10 mV at every corner, and at most 9 mV at each of eight phases of EN's fall at ss and ff, -20 C and 1.65 V, where the stack peaks at 1.953 V and 1.917 V (both at the carrier's start, not at EN's fall). In power-down with +6 dBm at RFIN no driver transistor sees more than 1.78 V across any two terminals (ff, -20 C, 1.65 V).
+The output limit in power-down is the receiver spurious limit from 1 GHz to 12.75 GHz of the European harmonised standard for wideband transmission systems in the 2.4 GHz band. «EDGE_TEXT»
+
+### EN pulses and an aborted wake-up
+
+The en_pulse bench starts with EN high, drops it after 40 carrier cycles for the given width and runs 120 ns more; the en_abort bench raises EN at 20 ns, drops it again 8 ns (before READY) or 40 ns (after the first pulses) later for 20 ns, and runs 120 ns more. The re-wake runs from EN's last rise to the first cycle after which every cycle stays within 1 dB of the settled output, and after a pulse the settled output is within 0.01 dB of the output before EN fell. Figures from CI (switch extracted), high range, 0 dBm of carrier.
+
+«PULSE_TABLE»
+
+The limits are 2.0 V for the stack and 100 ns for the re-wake. «PULSE_TEXT»
 
 ![EN, GB, the drain and the output at EN's edges, ss, -20 C, 1.35 V](plot_enable.png)
 
-The curves come from `make plot-enable`, one enable run at ss, -20 C and 1.35 V (the slowest wake-up, 28.1 ns).
+The curves come from `make plot-enable`, one enable run at ss, -20 C and 1.35 V (the slowest wake-up).
 
 ## Idle and start-up
 
 The figures of this section come from CI's startup and acceptance benches (switch extracted). With EN high and no carrier, both gates rest low and the stage draws no drain current, and the rails draw the idle current in the table above, nearly all of it from VDD for the driver's input stage and the bias. When the supplies ramp in 10 us or in 10 ns, with EN tied high or held low, the bias reaches its operating point within 0.03 % (EN high), the switch and cascode see at most 1.38 V and 1.44 V, and the gates stay under 0.07 V. With EN held low the amplifier draws 0.11 uA at ff, 85 C after the ramp. One carrier period after the carrier stops, both gates are below 10 mV.
+
+«RAMP_TEXT»
 
 ## Input drive
 

@@ -136,6 +136,8 @@ The figures below come from `signoff sim` runs of the en_pulse, en_abort, enable
 
 **The clamp-gate judge first tripped at an inverter's threshold.** With the comparator's mirror output read directly by an inverter, CMP had to rise about 0.3 V above its balance level before the judge tripped, so its offset moved with the inverter's threshold over the corners, and at ss, -20 C and 1.65 V CMP reached 0.7 V only 15 ns after CT had crossed CREF. A second stage, whose NMOS is twice the mirror's diode and whose load is the tail's current, now trips where the pair balances. The re-wake did not get shorter (56.5 ns against 56.9 ns after a 10 ns pulse there), because the clamp gate's own settling, about 2.4 time constants of 8 ns to 10 ns after EN rises, takes most of it.
 
+**A supply ramp with the carrier overstressed the cascodes.** The startup_rf deck ramps both supplies in 10 ns with EN tied to the rail and the carrier on from the start. At ff, -20 C and 1.65 V READY rose about 33 ns after the ramp, while the power-up hold was still fading (HOLD at 1.4 V falling through 0.9 V). XNCL still pulled IN down, so the first gate pulses came 0.1 ns to 0.2 ns long and late in the cycle, the drain reached 3.75 V, and cascode B reached 2.09 V at 60.5 ns (cascode A 2.03 V). The driver's PREP now also waits for HOLD to fall under an lvt threshold, as XNCL's, and the same ramp peaks at 1.89 V. The wake-up after the ramp then takes 95 ns at tt and 173 ns at ss, -20 C, 1.35 V, against 22 ns and 141 ns before.
+
 **The re-wake misses its 50 ns target.** The clamp divider is cut in power-down, so the clamp gate rises toward VCAS and has to settle back after every power-down longer than a few nanoseconds. With the judge, the re-wake takes 26 ns to 68 ns against the plan's 50 ns target and the 100 ns limit, and the wake-up from a long power-down 87 ns at ss, -20 C and 1.35 V against 28 ns before. Keeping the divider's 13 uA on in power-down would break the 1 uA limit, so the miss is listed.
 
 ## Bias
