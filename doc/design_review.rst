@@ -141,7 +141,7 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - The gates are released before VCAS is up. The hold released about 60 ns after IDRV starts, while VCAS's 3.6 pF needed 100 ns or more, and the first pulses saw 0.6 V to 1.0 V on the cascode gates. Pulling VCAS to VSS at shutdown would overstress the cascode's gate-drain.
      - Blocks enable_vds
      - VCAS is held at VDD in power-down. A unit of the bias mirror against a 150 kohm reference says when the bias is valid, which ends the start-up kick and lets the VCAS hold go, a latch keeps the kick from firing again until EN falls, and READY is taken from that hold's own gate, so the driver's chain starts only after the hand-over. The clamp divider is cut in power-down and rejoins with EN.
-     - Now: enable_vds at every corner at 1.65 V, 1.970 V at tt in CI (listed against the plan's 1.9 V as enable_vds_target), and wakeup_time at every corner, 28.1 ns at most.
+     - Now: enable_vds at every corner at 1.65 V, 1.942 V at ss_cold in CI (listed against the plan's 1.9 V as enable_vds_target), and wakeup_time at every corner, 75.5 ns at most.
    * - P5
      - The enable bench is shorter than its limit. With a 500 ns limit the bench would need about 1,350 cycles, beyond the CI budget.
      - A check that cannot run within CI
@@ -151,29 +151,29 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - A wake-up that never happens passes the wake-up rows. The enable measurement took the settled level from the last cycles before EN falls and checked only that it was steady, so steady carrier feedthrough read as settled.
      - Wake-up and pulse rows cannot fail on a dead amplifier
      - The enable bench prints its settled output. The pulse measurement fails when the output after the re-wake settles more than 0.5 dB below the output before EN fell, and the aborted wake-up and the supply ramp print theirs.
-     - Now: project rows wake_settled (every corner), abort_settled and ramp_settled, each at least 6 dBm, the pulse bench's own check, and tests/test_rewake.py with a dead amplifier. CI: «E1».
+     - Now: project rows wake_settled (every corner), abort_settled and ramp_settled, each at least 6 dBm, the pulse bench's own check, and tests/test_rewake.py with a dead amplifier. CI: wake_settled 6.28 dBm at ss_hot, abort_settled 8.88 dBm at tt, ramp_settled 6.93 dBm at ss_cold, and every re-wake within 0.01 dB of the output before EN fell.
    * - E2
      - With EN high for 120 ns the enable bench could read wake-ups up to about 112 ns only, against the 150 ns target.
      - A design within its limit fails CI
      - The enable bench holds EN high for 200 ns and reads wake-ups up to about 190 ns. A longer one fails the bench. The pulse bench's 120 ns tail carries a re-wake limit of 100 ns.
-     - Now: wakeup_time at every corner. CI: «E2».
+     - Now: wakeup_time at every corner. CI: 75.5 ns at ss_cold, the longest.
    * - E3
      - The pulse rows skipped the measured failures: tt ran only at 1.65 V, ff_cold was left out, and the widths left out the 2 ns collapse.
      - The stack row could fail at tt and ff_cold while CI passed
      - The pulse and abort rows run at tt 1.5 V, ff_cold 1.65 V and ss_cold 1.65 V, with EN low for one carrier period, 2 ns, 10 ns, 30 ns and 100 ns, and with EN falling 8 ns (before READY) and 40 ns (after the first pulses) into a wake-up.
-     - Now: pulse_vds, pulse_rewake, abort_vds and abort_rewake with their ss_cold rows. CI: «E3».
+     - Now: pulse_vds, pulse_rewake, abort_vds and abort_rewake with their ss_cold rows. CI: the stack at most 1.981 V (ss_cold 1.65 V, 30 ns pulse) and the re-wake at most 62.4 ns (ss_cold 1.65 V, 100 ns pulse).
    * - E4
      - Clearing the valid flag does not give a defined start. After 2 ns of EN low at ss_cold 1.65 V the mirror gate is still near its running level, a fresh flag reads true at once and the kick lasts about 0.1 ns, while the diode node has already been emptied.
      - A transmitter that stays dead after an EN glitch
      - A power-down once begun runs until the bias is off. PEND is set while EN is low and clears only once EN is high and the valid detector, with a second probe of about three mirror units switched in, reads the mirror under about 8 % of its running current. Only then does the bias see EN (ON), and the kick fires.
-     - Now: pulse_rewake at one carrier period and 2 ns. CI: «E4».
+     - Now: pulse_rewake at one carrier period and 2 ns. CI: after one carrier period and after 2 ns of EN low the amplifier re-wakes in 20.8 ns to 31.0 ns at the three corners.
    * - E5
      - READY judged from nodes that the pulses move. Once the chain runs, the clamp gate follows 0.9 of the drain swing and VDDI gives about 2 pC a cycle, so a continuous judgment would drop READY at the first pulse.
      - Every wake-up row at every corner
      - READY is a latch: it rises once the bias is valid, a comparator reads the clamp divider's middle (CT) within 0.018 VCAS of its settled level, VCAS is within about 0.3 V of VDD, and the driver's PREP says that VDDI and R are up and the power-up hold has let go, and it then holds until EN falls. The judges run only while ON is high and READY low.
-     - Now: the pulse and abort rows, enable_vds and ramp_vds. CI: «E5».
+     - Now: the pulse and abort rows, enable_vds and ramp_vds. CI: enable_vds 1.942 V at ss_cold 1.65 V (1.965 V before) and 1.809 V at tt 1.65 V (1.970 V before).
    * - E6
      - Found by the supply-ramp bench after the review. After a 10 ns supply ramp with the carrier present at ff_cold 1.65 V, READY rose while the power-up hold was fading, IN was still pulled down, and the first gate pulses came short and late, so cascode B reached 2.09 V.
      - Blocks the stack at power-up with the carrier present
      - The driver's PREP also waits for HOLD to fall under an lvt threshold, as the hold's own pull-down on IN has.
-     - Now: ramp_vds and ramp_settled at ss_cold, ff_cold and ff_hot. CI: «E6».
+     - Now: ramp_vds and ramp_settled at ss_cold, ff_cold and ff_hot. CI: ramp_vds 1.894 V at ff_cold, against 2.09 V in a one-off run before the change.

@@ -130,8 +130,8 @@ XJBP JUDGEB JUDGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 nf=1 ad=0.244 as=
 * CREF divides VCAS alike with a shorter upper leg, 0.420 against 0.404, so
 * CMB falls once the clamp gate is within 0.032 VCAS (53 mV at 1.65 V) of
 * its settled 0.8 VCAS, about 1.8 of its 8 ns time constants from VCAS.
-* The margin is about eight times the spread of the two dividers and the
-* pair, since a judge that never trips leaves the amplifier dead.
+* The margin is kept wide against the mismatch of the pair and of the two
+* dividers, since a judge that never trips leaves the amplifier dead.
 * Once READY is up CMB is held low, not high. A judge that read unsettled
 * when READY cut it off gave READY a second level near half the supply at
 * the operating point, which some mismatch samples found.

@@ -34,17 +34,17 @@ All figures are from CI's `signoff run signoff/jabifa.toml` of this revision: th
 | Peak switch Vds, both ranges, 1.35 V and 1.65 V | at most 2.0 V | 1.89 V | ff_cold 1.65 V, high range | 0.11 V |
 | Peak cascode Vds, both ranges, 1.35 V and 1.65 V | at most 2.0 V | 1.95 V | ss_cold 1.65 V, high range | 0.05 V |
 | Total supply power, high range | at most 28 mW | 27.5 mW | tt | 0.5 mW |
-| High range output power, 40 mismatch samples | at least 5 dBm | 5.66 dBm | ss_hot | 0.66 dB |
-| High range drain efficiency, mismatch | at least 30 % | 35.5 % | ss_cold | 5.5 points |
-| Second and third harmonic, high range, mismatch | at most -25 dBc | -40.8 dBc and -34.2 dBc | ss_hot and ss_cold | 9.2 dB |
-| Peak switch and cascode Vds, high range, mismatch | at most 2.0 V | 1.20 V and 1.64 V | ss_hot and ss_cold | 0.36 V |
-| Low range output power, mismatch | -4 dBm +-3 dB | -1.13 dBm and -6.76 dBm | ff_cold and ss_hot | 0.13 dB and 0.24 dB |
-| Second and third harmonic, low range, mismatch | at most -25 dBc | -43.4 dBc and -31.0 dBc | ss_hot | 6.0 dB |
+| High range output power, 40 mismatch samples | at least 5 dBm | 5.68 dBm | ss_hot | 0.68 dB |
+| High range drain efficiency, mismatch | at least 30 % | 36.3 % | ss_hot | 6.3 points |
+| Second and third harmonic, high range, mismatch | at most -25 dBc | -41.0 dBc and -35.4 dBc | ss_hot and ss_cold | 10.4 dB |
+| Peak switch and cascode Vds, high range, mismatch | at most 2.0 V | 1.20 V and 1.58 V | ss_hot and ss_cold | 0.42 V |
+| Low range output power, mismatch | -4 dBm +-3 dB | -1.18 dBm and -6.65 dBm | ff_cold and ss_hot | 0.18 dB and 0.35 dB |
+| Second and third harmonic, low range, mismatch | at most -25 dBc | -44.1 dBc and -30.9 dBc | ss_hot | 5.9 dB |
 | Bias current after the supply ramps | at most 5 % off | 0.02 % | ff_hot | 4.98 points |
-| Bias loop gain | at most 0.9 | 0.43 | ss_cold | 0.47 |
-| Supply current in power-down, no carrier | at most 1 uA | 0.108 uA | ff_hot | 0.89 uA |
-| Wake-up, EN rising to every later cycle within 1 dB of the settled output | at most 300 ns | 28.1 ns | ss_cold | 272 ns |
-| Stack Vds while EN rises and falls, carrier present, 1.65 V | at most 2.0 V | 1.970 V | tt | 0.030 V |
+| Bias loop gain | at most 0.9 | 0.47 | tt | 0.43 |
+| Supply current in power-down, no carrier | at most 1 uA | 0.210 uA | ff_hot | 0.79 uA |
+| Wake-up, EN rising to every later cycle within 1 dB of the settled output | at most 300 ns | 75.5 ns | ss_cold | 225 ns |
+| Stack Vds while EN rises and falls, carrier present, 1.65 V | at most 2.0 V | 1.942 V | ss_cold | 0.058 V |
 | PAE, high range (stretch) | at least 40 % | 27.9 % | tt | missed by 12.1 points |
 | Low range drain efficiency (stretch) | at least 15 % | 8.3 % | ss_hot | missed by 6.7 points |
 | Model against transistors, high range output power | at most 0.5 dB | 0.03 dB | tt | 0.47 dB |
@@ -56,17 +56,25 @@ The project adds rows of its own, which hold the devices and modes that the spec
 | GA and GB from one period after the carrier stops | at most 0.3 V | 9 mV | ff_hot 1.65 V |
 | Clamp gate oxide, against VCAS and each cascode gate | at most 2.0 V | 1.69 V | ff_cold 1.65 V |
 | GA, GB and the driver's VDD at 1.65 V | at most 2.0 V | 1.74 V | ss_cold |
-| Switch and cascode Vds during the supply ramps, EN tied high and EN held low | at most 2.0 V | 1.38 V and 1.44 V | ff_hot and ss_cold 1.65 V |
+| Switch and cascode Vds during the supply ramps, EN tied high and EN held low | at most 2.0 V | 1.38 V and 1.43 V | ff_hot and ss_cold 1.65 V |
 | GA and GB during the supply ramps, EN tied high and EN held low | at most 0.3 V | 0.069 V | ff_hot 1.35 V |
-| Output in power-down, 0 dBm of carrier at RFIN | at most -47 dBm | -105.8 dBm | ff_hot |
+| Output in power-down, 0 dBm of carrier at RFIN | at most -47 dBm | -104.7 dBm | ff_hot |
 | GA and GB from two periods after EN falls | at most 0.3 V | 10 mV | ff_hot |
-| Output overshoot after EN rises | at most 1 dB | under 0.01 dB | ss_hot |
-| Stack Vds with EN falling at eight phases of the carrier, 1.65 V | at most 2.0 V | 1.953 V (the carrier's start) | ss_cold |
+| Output overshoot after EN rises | at most 1 dB | 0.13 dB | ff_cold |
+| Stack Vds with EN falling at eight phases of the carrier, 1.65 V | at most 2.0 V | 1.952 V (the carrier's start) | ss_cold |
 | GA and GB from two periods after EN falls, eight phases, 1.65 V | at most 0.3 V | 9 mV | ff_cold |
 | Driver oxide in power-down, +6 dBm of carrier at RFIN | at most 2.0 V | 1.78 V | ff_cold 1.65 V |
+| Settled output of the enable bench | at least 6 dBm | 6.28 dBm | ss_hot |
+| Stack Vds with EN low for one period, 2 ns, 10 ns, 30 ns and 100 ns | at most 2.0 V | 1.981 V (30 ns) | ss_cold 1.65 V |
+| Re-wake after those pulses | at most 100 ns | 62.4 ns (100 ns) | ss_cold 1.65 V |
+| Stack Vds with EN falling 8 ns or 40 ns into a wake-up | at most 2.0 V | 1.939 V (8 ns) | ss_cold 1.65 V |
+| Re-wake after an aborted wake-up | at most 100 ns | 59.3 ns (8 ns) | ss_cold 1.65 V |
+| Settled output after an aborted wake-up | at least 6 dBm | 8.88 dBm | tt |
+| Stack Vds over a 10 ns supply ramp with the carrier present | at most 2.0 V | 1.894 V | ff_cold |
+| Settled output after that ramp | at least 6 dBm | 6.93 dBm | ss_cold |
 | Segment B's stack on-resistance, drawn switch alone | at most 8 ohm | 14.1 ohm (missed) | ss_hot |
 
-At tt and 1.5 V the high range gives 8.88 dBm with 40.5 % drain efficiency, and the driver and bias draw 8.4 mW of the 27.5 mW. With EN low and no carrier the amplifier draws 1.0 nA at tt and 0.11 uA at ff_hot.
+At tt and 1.5 V the high range gives 8.88 dBm with 40.5 % drain efficiency, and the driver and bias draw 8.4 mW of the 27.5 mW. With EN low and no carrier the amplifier draws 1.5 nA at tt and 0.21 uA at ff_hot.
 
 The rows that are not met yet, the design targets that are missed, and the parts that are not built yet are listed with their figures in signoff/pending. `make crossings` runs the acceptance deck at the four crossings of the specification's ranges that the corners leave out, and writes doc/crossings.md.
 
@@ -140,3 +148,5 @@ Run the tests, draw the switch, then `signoff run` on each configuration in sign
     make check
 
 `make layout` draws the switch into build/layout, `make layout-png` plots it, `make tune` recomputes the output network and `make crossings` writes the crossings report. `make sweeps` runs the model over drive, supply and temperature with transistor check points, and the model against the transistors at every corner, and writes doc/sweeps.csv and doc/model_corners.csv. `make plots` then draws the datasheet's curves into doc/, and `make plot-enable`, which it includes, draws the wake-up and shutdown curves from one enable run at ss_cold. `.ci/run` installs what CI needs, runs `make check`, and prints the CPU time of each bench with the switch extracted and, at tt, on its schematic.
+
+CI aims at 30 minutes on 8 cores and takes longer. The clean-clone run of `.ci/run` for this revision took 59 minutes (make check 3444 s). The EN pulse, aborted wake-up and supply-ramp benches took 6,264 core-seconds of ngspice in that run and the enable bench 4,063 (2,927 in the run of the first version of the wake-up from any state, against 3,700 before its EN-high time was cut from 340 ns to 200 ns). Every bench ran 1.3 to 1.8 times slower in the final run than in that earlier one, so the wall time is listed as ci_time in signoff/pending.

@@ -66,7 +66,7 @@ The Vds peaks are the higher of the runs at 1.35 V and 1.65 V at each corner's p
 
 | Corner | Output power | Drain efficiency | H2 | H3 | Switch Vds peak | Cascode Vds peak |
 |---|---|---|---|---|---|---|
-| tt, 1.5 V, 27 C | -3.48 dBm | 9.8 % | -62.7 dBc | -38.9 dBc | 1.47 V | 0.99 V |
+| tt, 1.5 V, 27 C | -3.49 dBm | 9.8 % | -62.7 dBc | -38.9 dBc | 1.47 V | 0.99 V |
 | ss, 1.35 V, -20 C | -5.70 dBm | 9.1 % | -48.4 dBc | -31.3 dBc | 1.35 V | 1.16 V |
 | ss, 1.35 V, 85 C | -6.43 dBm | 8.3 % | -46.8 dBc | -32.3 dBc | 1.46 V | 1.08 V |
 | ff, 1.65 V, -20 C | -1.26 dBm | 10.9 % | -60.1 dBc | -34.3 dBc | 1.45 V | 0.90 V |
@@ -79,12 +79,12 @@ Forty fixed-seed mismatch samples at the slow corners (high range) and at ss_hot
 
 | Figure | Worst sample | Where | Limit |
 |---|---|---|---|
-| High range output power | 5.66 dBm | ss_hot | at least 5 dBm |
-| High range drain efficiency | 35.5 % | ss_cold | at least 30 % |
-| High range H2 and H3 | -40.8 dBc and -34.2 dBc | ss_hot and ss_cold | at most -25 dBc |
-| High range switch and cascode Vds | 1.20 V and 1.64 V | ss_hot and ss_cold | at most 2.0 V |
-| Low range output power | -6.76 dBm and -1.13 dBm | ss_hot and ff_cold | -7 dBm to -1 dBm |
-| Low range H2 and H3 | -43.4 dBc and -31.0 dBc | ss_hot | at most -25 dBc |
+| High range output power | 5.68 dBm | ss_hot | at least 5 dBm |
+| High range drain efficiency | 36.3 % | ss_hot | at least 30 % |
+| High range H2 and H3 | -41.0 dBc and -35.4 dBc | ss_hot and ss_cold | at most -25 dBc |
+| High range switch and cascode Vds | 1.20 V and 1.58 V | ss_hot and ss_cold | at most 2.0 V |
+| Low range output power | -6.65 dBm and -1.18 dBm | ss_hot and ff_cold | -7 dBm to -1 dBm |
+| Low range H2 and H3 | -44.1 dBc and -30.9 dBc | ss_hot | at most -25 dBc |
 
 ### Schematic at tt
 
@@ -116,27 +116,42 @@ A power-down that has begun always runs until the bias is off, even if EN return
 
 The table gives the figures per corner from CI's `signoff run` of this revision (switch extracted). The powerdown bench averages the supply current of both rails over the last microsecond of a 3 us transient with EN low and no carrier. The enable bench drives a 0 dBm carrier throughout, holds EN low for 20 ns, high for 200 ns and low for 20 ns, and measures the wake-up from EN's edge to the first cycle after which every cycle stays within 1 dB of the settled output, in the high range. Its stack peak runs at 1.65 V at every corner.
 
-«CORNER_TABLE»
+| Corner | Power-down current | Wake-up | Settled output | Stack peak, EN edges, 1.65 V | Output in power-down | Overshoot |
+|---|---|---|---|---|---|---|
+| tt, 1.5 V, 27 C | 1.5 nA | 56.7 ns | 8.88 dBm | 1.809 V | -106.8 dBm | 0.00 dB |
+| ss, 1.35 V, -20 C | 0.4 nA | 75.5 ns | 6.94 dBm | 1.942 V | -108.2 dBm | 0.00 dB |
+| ss, 1.35 V, 85 C | 8.5 nA | 74.3 ns | 6.28 dBm | 1.726 V | -107.2 dBm | 0.00 dB |
+| ff, 1.65 V, -20 C | 0.8 nA | 42.0 ns | 10.54 dBm | 1.899 V | -107.0 dBm | 0.13 dB |
+| ff, 1.65 V, 85 C | 210 nA | 44.9 ns | 9.87 dBm | 1.811 V | -104.7 dBm | 0.00 dB |
+| Limit | at most 1 uA | at most 300 ns | at least 6 dBm (project) | at most 2.0 V | at most -47 dBm (project) | at most 1 dB (project) |
 
-The output limit in power-down is the receiver spurious limit from 1 GHz to 12.75 GHz of the European harmonised standard for wideband transmission systems in the 2.4 GHz band. «EDGE_TEXT»
+The output limit in power-down is the receiver spurious limit from 1 GHz to 12.75 GHz of the European harmonised standard for wideband transmission systems in the 2.4 GHz band. The stack's least margin at EN's edges is 0.058 V at ss, -20 C and 1.65 V (1.942 V), against 1.965 V before READY waited for the clamp gate, and at tt and 1.65 V it fell from 1.970 V to 1.809 V. Two carrier periods after EN falls, GA and GB are at most 10 mV at every corner, and at most 9 mV at each of eight phases of EN's fall at ss and ff, -20 C and 1.65 V, where the stack peaks at 1.952 V and 1.916 V, at the carrier's start. In power-down with +6 dBm at RFIN no driver transistor sees more than 1.78 V across any two terminals (ff, -20 C, 1.65 V). The wake-up is 42 ns to 75 ns, against 10 ns to 28 ns before READY waited for the clamp gate, and the power-down current at ff, 85 C rose from 108 nA to 210 nA with the power-down completion's second probe.
 
 ### EN pulses and an aborted wake-up
 
 The en_pulse bench starts with EN high, drops it after 40 carrier cycles for the given width and runs 120 ns more; the en_abort bench raises EN at 20 ns, drops it again 8 ns (before READY) or 40 ns (after the first pulses) later for 20 ns, and runs 120 ns more. The re-wake runs from EN's last rise to the first cycle after which every cycle stays within 1 dB of the settled output, and after a pulse the settled output is within 0.01 dB of the output before EN fell. Figures from CI (switch extracted), high range, 0 dBm of carrier.
 
-«PULSE_TABLE»
+| EN sequence | tt, 1.5 V: peak, re-wake | ss_cold, 1.65 V: peak, re-wake | ff_cold, 1.65 V: peak, re-wake |
+|---|---|---|---|
+| EN low for one carrier period | 1.698 V, 30.2 ns | 1.952 V, 31.0 ns | 1.916 V, 21.6 ns |
+| EN low for 2 ns | 1.698 V, 28.2 ns | 1.952 V, 28.2 ns | 1.916 V, 20.8 ns |
+| EN low for 10 ns | 1.698 V, 36.5 ns | 1.952 V, 41.8 ns | 1.916 V, 35.7 ns |
+| EN low for 30 ns | 1.698 V, 54.5 ns | 1.981 V, 59.8 ns | 1.916 V, 41.4 ns |
+| EN low for 100 ns | 1.698 V, 56.7 ns | 1.952 V, 62.4 ns | 1.916 V, 42.0 ns |
+| EN falling 8 ns into a wake-up | 1.669 V, 55.2 ns | 1.939 V, 59.3 ns | 1.894 V, 40.9 ns |
+| EN falling 40 ns into a wake-up | 1.665 V, 52.2 ns | 1.929 V, 55.9 ns | 1.894 V, 40.0 ns |
 
-The limits are 2.0 V for the stack and 100 ns for the re-wake. «PULSE_TEXT»
+The limits are 2.0 V for the stack and 100 ns for the re-wake. The least stack margin is 0.019 V (1.981 V) after a 30 ns pulse at ss, -20 C and 1.65 V, in the first pulses after READY, and the longest re-wake is 62.4 ns after a 100 ns pulse there, which is a wake-up from the bias's off state.
 
 ![EN, GB, the drain and the output at EN's edges, ss, -20 C, 1.35 V](plot_enable.png)
 
-The curves come from `make plot-enable`, one enable run at ss, -20 C and 1.35 V (the slowest wake-up).
+The curves come from `make plot-enable`, one enable run at ss, -20 C and 1.35 V (the slowest wake-up, 75.5 ns).
 
 ## Idle and start-up
 
-The figures of this section come from CI's startup and acceptance benches (switch extracted). With EN high and no carrier, both gates rest low and the stage draws no drain current, and the rails draw the idle current in the table above, nearly all of it from VDD for the driver's input stage and the bias. When the supplies ramp in 10 us or in 10 ns, with EN tied high or held low, the bias reaches its operating point within 0.03 % (EN high), the switch and cascode see at most 1.38 V and 1.44 V, and the gates stay under 0.07 V. With EN held low the amplifier draws 0.11 uA at ff, 85 C after the ramp. One carrier period after the carrier stops, both gates are below 10 mV.
+The figures of this section come from CI's startup and acceptance benches (switch extracted). With EN high and no carrier, both gates rest low and the stage draws no drain current, and the rails draw 90 uA (ss, -20 C, 1.35 V) to 712 uA (ff, 85 C, 1.65 V), 202 uA at tt and 1.35 V, nearly all of it from VDD for the driver's input stage and the bias, 2 us after the slow supply ramp. When the supplies ramp in 10 us or in 10 ns, with EN tied high or held low, the bias reaches its operating point within 0.03 % (EN high), the switch and cascode see at most 1.38 V and 1.43 V, and the gates stay under 0.07 V. With EN held low the amplifier draws 0.22 uA at ff, 85 C and 1.65 V after the ramp. One carrier period after the carrier stops, both gates are below 10 mV.
 
-«RAMP_TEXT»
+When both supplies ramp in 10 ns with EN tied to the rail and a 0 dBm carrier on from the start (startup_rf bench, CI), the driver waits for its power-up hold to let go before READY, and the output settles at 6.93 dBm at ss, -20 C, 1.35 V, 10.54 dBm at ff, -20 C, 1.65 V and 9.87 dBm at ff, 85 C, 1.65 V, with the stack at most 1.894 V (ff, -20 C).
 
 ## Input drive
 
@@ -200,8 +215,10 @@ These rows stand in signoff/pending with their reasons:
 | Driver and bias supply | 8.4 mW at tt | 7.3 mW (plan) |
 | Network loss with the choke's DC drop | 1.86 dB | 1.5 dB (plan) |
 | Cascode Vds at the stack's 1.9 V aim | 1.95 V at ss, -20 C, 1.65 V | 1.9 V (plan) |
-| Stack Vds while EN rises and falls | 1.970 V at tt, 1.65 V | 1.9 V (plan) |
-| Low range margin in the mismatch run | 0.13 dB | 0.5 dB (review) |
+| Stack Vds at EN's edges, after EN pulses and after an aborted wake-up | 1.981 V at ss, -20 C, 1.65 V (30 ns pulse) | 1.9 V (plan) |
+| Re-wake after an EN pulse or an aborted wake-up | 62.4 ns at ss, -20 C, 1.65 V (100 ns pulse) | 50 ns (plan) |
+| CI wall time | 59 minutes on 8 cores | 30 minutes (specification's aim) |
+| Low range margin in the mismatch run | 0.18 dB | 0.5 dB (review) |
 | Cascode drain-body junction | 3.7 V at ff, -20 C, 1.65 V | an isolated p-well, not drawn |
 | Power-added efficiency (stretch) | 27.9 % at tt | 40 % |
 | Low range drain efficiency (stretch) | 8.3 % at ss, 85 C | 15 % |

@@ -136,9 +136,13 @@ The figures below come from `signoff sim` runs of the en_pulse, en_abort, enable
 
 **The clamp-gate judge first tripped at an inverter's threshold.** With the comparator's mirror output read directly by an inverter, CMP had to rise about 0.3 V above its balance level before the judge tripped, so its offset moved with the inverter's threshold over the corners, and at ss, -20 C and 1.65 V CMP reached 0.7 V only 15 ns after CT had crossed CREF. A second stage, whose NMOS is twice the mirror's diode and whose load is the tail's current, now trips where the pair balances. The re-wake did not get shorter (56.5 ns against 56.9 ns after a 10 ns pulse there), because the clamp gate's own settling, about 2.4 time constants of 8 ns to 10 ns after EN rises, takes most of it.
 
-**A supply ramp with the carrier overstressed the cascodes.** The startup_rf deck ramps both supplies in 10 ns with EN tied to the rail and the carrier on from the start. At ff, -20 C and 1.65 V READY rose about 33 ns after the ramp, while the power-up hold was still fading (HOLD at 1.4 V falling through 0.9 V). XNCL still pulled IN down, so the first gate pulses came 0.1 ns to 0.2 ns long and late in the cycle, the drain reached 3.75 V, and cascode B reached 2.09 V at 60.5 ns (cascode A 2.03 V). The driver's PREP now also waits for HOLD to fall under an lvt threshold, as XNCL's, and the same ramp peaks at 1.89 V. The wake-up after the ramp then takes 95 ns at tt and 173 ns at ss, -20 C, 1.35 V, against 22 ns and 141 ns before.
+**A supply ramp with the carrier overstressed the cascodes.** The startup_rf deck ramps both supplies in 10 ns with EN tied to the rail and the carrier on from the start. At ff, -20 C and 1.65 V READY rose about 33 ns after the ramp, while the power-up hold was still fading (HOLD at 1.4 V falling through 0.9 V). XNCL still pulled IN down, so the first gate pulses came 0.1 ns to 0.2 ns long and late in the cycle, the drain reached 3.75 V, and cascode B reached 2.09 V at 60.5 ns (cascode A 2.03 V). The driver's PREP now also waits for HOLD to fall under an lvt threshold, as XNCL's, and the same ramp peaks at 1.89 V. In CI's run of this revision the ramp's wake-up takes 185.9 ns at ss, -20 C, 1.35 V (141 ns in a one-off run before the change), and 16.9 ns and 18.2 ns at the fast corners.
 
-**The re-wake misses its 50 ns target.** The clamp divider is cut in power-down, so the clamp gate rises toward VCAS and has to settle back after every power-down longer than a few nanoseconds. With the judge, the re-wake takes 26 ns to 68 ns against the plan's 50 ns target and the 100 ns limit, and the wake-up from a long power-down 87 ns at ss, -20 C and 1.35 V against 28 ns before. Keeping the divider's 13 uA on in power-down would break the 1 uA limit, so the miss is listed.
+**Some mismatch samples never woke.** In CI's run of the first version (0e342ab), 12 of the 80 high-range mismatch samples at the slow corners fell outside their rows, one at ss, -20 C at -115 dBm. A one-off copy of sample 34 at ss, -20 C (the same failure, found by a later `signoff sim` run) showed the operating point with ON at 0.65 V and READY at 0.63 V, held there through the whole transient. Two loops gave the operating point a level near half the supply. When READY switched the judge off, the judge's output went back to "unsettled", so GO fell as READY rose and a READY between the rails was consistent. And the power-down completion latch, which must hold either state while EN and OK are both high, balances at its midpoint. Once READY is up the judge's output is now held at "settled", so READY has one operating point, and the carrier benches give ON a node set at the level that EN sets. With both, the one-off copy of sample 34 gives 6.85 dBm, and in a `signoff sim` run of the final judge every sample at ss, -20 C passes.
+
+**The judge sized for matching was slow.** To keep the judge's spread well under its margin, the margin was raised from 0.018 VCAS to 0.032 VCAS and the pair and mirror were enlarged. With the mirror at 4 um by 4 um and a 2.5 uA tail, the re-wake after a 10 ns pulse at ss, -20 C and 1.65 V took 77.3 ns and the stack reached 1.966 V in the first pulses after READY. With a 5 uA tail and the mirror at 2 um by 2 um the same case re-wakes in 41.8 ns and peaks at 1.952 V, at the carrier's start.
+
+**The re-wake misses its 50 ns target.** The clamp divider is cut in power-down, so the clamp gate rises toward VCAS and has to settle back after every power-down longer than a few nanoseconds. With the judge, the re-wake takes 20.8 ns to 62.4 ns in CI against the plan's 50 ns target and the 100 ns limit, and the wake-up from a long power-down 75.5 ns at ss, -20 C and 1.35 V against 28.1 ns before. Keeping the divider's 13 uA on in power-down would break the 1 uA limit, so the miss is listed.
 
 ## Bias
 
