@@ -15,7 +15,9 @@ LOW_RANGE_DBM := -3.3
 
 # The transistor high range comes out about 0.4 dB below the stage model at tt.
 # The target holds the total supply at tt under 28 mW with the driver's 8 mW.
-HIGH_RANGE_DBM := 9.4
+# With the redrawn switch 9.4 dBm gave R_D = 103 ohm, and cascode B reached
+# 2.06 V after a 30 ns EN pulse at ss, -20 C and 1.65 V; 9.5 dBm gives 99.6 ohm.
+HIGH_RANGE_DBM := 9.5
 
 # The network cancels this fraction of the switch's swing capacitance at f0. In
 # transistor runs at tt and ss_cold over fractions of 0.5 to 1.5, the drain
@@ -27,7 +29,7 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export MKL_NUM_THREADS := 1
 
-.PHONY: sim check test tune crossings layout layout-png sweeps plots plot-enable clean
+.PHONY: sim check test tune crossings layout layout-png sweeps plots plot-enable plot-antenna clean
 
 sim:
 	$(SIGNOFF) sim signoff/jabifa.toml acceptance --corner tt --at range=1,0
@@ -81,9 +83,10 @@ tune: build/tune/switch_op.log build/tune/drain_schematic.log build/tune/drain_e
 
 $(LAYOUT_DIR)/jabifa_switch.gds: layout/jabifa_switch.tcl
 	mkdir -p $(LAYOUT_DIR)
+	rm -f $@
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/jabifa_switch.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 \
 	  || (cat $(LAYOUT_DIR)/magic.log; exit 1)
-	grep -E "^(placing|outline|magic drc|wrote)|Strap|strap" $(LAYOUT_DIR)/magic.log
+	grep -E "^(placing|outline|magic drc|wrote|port)|Strap|strap" $(LAYOUT_DIR)/magic.log
 	test -s $@
 
 layout: $(LAYOUT_DIR)/jabifa_switch.gds
@@ -119,7 +122,7 @@ PLOT_RUN := build/plots/spec/model/tt_range_1.0
 ENABLE_CORNER := ss_cold
 ENABLE_RUN := build/plots_enable/spec/enable/$(ENABLE_CORNER)_range_1.0_vdd_1.35
 
-plots: layout-png plot-enable
+plots: layout-png plot-enable plot-antenna
 	$(SIGNOFF) sim signoff/jabifa.toml model --corner tt --at range=1 -j 1 --out build/plots > build/plots.log 2>&1 \
 	  || (cat build/plots.log; exit 1)
 	$(PYTHON) -m jabifa.plots doc/sweeps.csv $(PLOT_RUN)/transistors --out doc \
@@ -129,6 +132,21 @@ plot-enable: layout
 	$(SIGNOFF) sim signoff/jabifa.toml enable --corner $(ENABLE_CORNER) --at range=1 --at vdd=1.35 -j 1 --out build/plots_enable \
 	  > build/plots_enable.log 2>&1 || (cat build/plots_enable.log; exit 1)
 	$(PYTHON) -m jabifa.enableplot $(ENABLE_RUN) --out doc/plot_enable.png
+
+# The burst curves come from one antenna run at the corner and phase whose
+# stack peak is highest in CI. The run misses its rows while vds_mismatch is
+# open, so only an error (exit 2 or more) stops it, and the plot then needs
+# the run's node file.
+ANTENNA_CORNER := ff_cold
+ANTENNA_PHASE := 270
+
+plot-antenna: layout
+	rm -rf build/plots_antenna
+	status=0; $(SIGNOFF) sim signoff/jabifa.toml antenna --corner $(ANTENNA_CORNER) --at phase=$(ANTENNA_PHASE) --at step=0 --at range=1 --at vdd=1.65 \
+	  -j 1 --out build/plots_antenna > build/plots_antenna.log 2>&1 || status=$$?; \
+	  test $$status -le 1 || (cat build/plots_antenna.log; exit 1)
+	$(PYTHON) -m jabifa.antennaplot build/plots_antenna/spec/antenna/$(ANTENNA_CORNER)_*_step_0*_* --out doc/plot_antenna.png \
+	  --label "$(ANTENNA_CORNER) 1.65 V, 3:1 at $(ANTENNA_PHASE) degrees"
 
 clean:
 	rm -rf build spec

@@ -3,7 +3,7 @@
 * The including deck provides xdut, period_node and end_node, and the
 * parameters en_fall and en_again.
 
-.save v(rfout) v(en) v(xdut.d) v(xdut.xswitch.sb) v(xdut.xswitch.sa) v(xdut.xswitch.da)
+.save v(rfout) v(en) v(xdut.d)
 .save v(xdut.ga) v(xdut.gb) v(period_node) v(en_fall_node) v(en_again_node) v(end_node)
 ven_fall en_fall_node 0 {en_fall}
 ven_again en_again_node 0 {en_again}
@@ -14,18 +14,6 @@ let period = v(period_node)[0]
 let end_time = v(end_node)[0]
 let fall = v(en_fall_node)[0]
 let again = v(en_again_node)[0]
-
-* peak drain-source voltage of each stack device over the whole run
-let cascode_b = v(xdut.d) - v(xdut.xswitch.sb)
-let cascode_a = v(xdut.xswitch.da) - v(xdut.xswitch.sa)
-let peaks = vector(4)
-let peaks[0] = vecmax(v(xdut.xswitch.sb))
-let peaks[1] = vecmax(v(xdut.xswitch.sa))
-let peaks[2] = vecmax(cascode_b)
-let peaks[3] = vecmax(cascode_a)
-let vds_stack_v = vecmax(peaks)
-
-print vds_stack_v
 
 * gates from two periods after EN falls until it rises again, where the run leaves a period for it
 let released = fall + 2 * period
@@ -45,3 +33,5 @@ wrdata enable.txt v(rfout) v(en)
 wrdata enable_nodes.txt v(en) v(xdut.gb) v(xdut.d) v(rfout)
 rusage all
 .endc
+
+.include "stack_peaks.inc"

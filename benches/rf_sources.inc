@@ -1,4 +1,4 @@
-* Supplies, carrier and load of the carrier benches
+* Supplies and carrier of the carrier benches
 
 .param period={1/2.45e9}
 * open-circuit amplitude for the available drive power, in dBm
@@ -31,7 +31,6 @@ vstop carrier_end carrier sin(0 {-amplitude} 2.45g {stop_time} 0 0)
 rsource carrier_end rfin 50
 
 xdut vpa vdd 0 rfin range_pin en rfout jabifa_top
-rload rfout 0 50
 
 * Constant sources hand the timing parameters to the control block, which
 * cannot read .param values.

@@ -177,3 +177,28 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - Blocks the stack at power-up with the carrier present
      - The driver's PREP also waits for HOLD to fall under an lvt threshold, as the hold's own pull-down on IN has.
      - Now: ramp_vds and ramp_settled at ss_cold, ff_cold and ff_hot. CI: ramp_vds 1.894 V at ff_cold, against 2.09 V in a one-off run before the change.
+   * - W1
+     - No threshold on the drain protects a two-device stack. Into a 3:1 antenna at ff_cold 1.65 V the cascode takes 57.6 % of a 3.84 V drain (2.21 V), while at 50 ohm and ss_cold 1.65 V it reaches 1.95 V with the drain at 3.40 V, so any threshold above the 50 ohm peak leaves it over 2.0 V.
+     - Blocks vds_mismatch
+     - The plan moved segment B to a stack of three devices. Sixteen sized versions of that stack were simulated on the schematic in five recorded attempts. They held the stack under 2.0 V into 3:1 but lost 8 to 15 points of drain efficiency at ss_hot (6.5 with the middle nodes' junctions removed), because the upper cascode charges the two middle nodes as a source follower in every off half (see the design notes). The locked drain_eff_high and supply_power_high rows would then fail, so the two-device stack stays and the row is listed.
+     - Now: vds_mismatch at eight phases at ss_cold and ff_cold 1.65 V, missed and listed (2.74 V at ff_cold, 90 degrees).
+   * - W2
+     - A loop cannot catch the first peaks. A burst into 3:1 at ff_cold 1.65 V peaks from the carrier's third or fourth cycle, before a limiter acting through IN's bias (about 2.5 ns) can respond.
+     - Blocks the whole-run stack rows
+     - No limiter was added. The antenna bench takes its peaks over the whole run, carrier start included.
+     - Now: vds_mismatch. The highest peak (2.74 V, cascode A) falls in the third cycle at ff_cold, 90 degrees, and the settled cycles reach 2.14 V to 2.20 V.
+   * - W3
+     - A linear input network cannot give a 9 dB drive window, because a divider or match scales both ends alike and the fixed offset below the trip point makes the duty cycle follow the amplitude.
+     - Blocks the drive rows
+     - The window is planned at 6 dB (-3 dBm to +3 dBm) with +6 dBm survived, and IN gets a fixed amplitude. Not built yet.
+     - None yet. Listed as drive_window.
+   * - W4
+     - The overdrive stack row misses its failing cases: +6 dBm at ss_cold 1.35 V puts the cascode at 2.38 V, and at ff_cold 1.65 V the pulse widens with amplitude.
+     - Overstress unseen
+     - The overdrive row is planned at both supply ends with IN's amplitude fixed. Not built yet.
+     - None yet. Listed as drive_window.
+   * - W5
+     - The limiter's open-loop phase margin cannot be run, because its loop exists only with a carrier present and ngspice has no periodic analysis.
+     - A check that cannot run
+     - No limiter was added, so there is no loop to show. The antenna bench can step the load from 50 ohm to 3:1 in the middle of the carrier, which is the transient test that such a loop would get.
+     - Now: vds_load_step at ff_cold 1.65 V, 90 degrees, missed and listed (2.36 V).

@@ -144,6 +144,22 @@ The figures below come from `signoff sim` runs of the en_pulse, en_abort, enable
 
 **The re-wake misses its 50 ns target.** The clamp divider is cut in power-down, so the clamp gate rises toward VCAS and has to settle back after every power-down longer than a few nanoseconds. With the judge, the re-wake takes 20.8 ns to 62.4 ns in CI against the plan's 50 ns target and the 100 ns limit, and the wake-up from a long power-down 75.5 ns at ss, -20 C and 1.35 V against 28.1 ns before. Keeping the divider's 13 uA on in power-down would break the 1 uA limit, so the miss is listed.
 
+## Antenna mismatch
+
+**The two-device stack fails into a 3:1 antenna.** The antenna deck drives a 3:1 load (reflection 0.5) at eight phases. At ff, -20 C and 1.65 V the drain reaches 4.61 V and cascode A 2.74 V at 90 degrees, and at ss, -20 C and 1.65 V cascode A reaches 2.65 V (`signoff sim` of the antenna bench, switch extracted). A one-off copy of the worst deck with the stack and gate nodes saved puts the 2.74 V in the carrier's third cycle, 196 degrees into the source's cycle, with the drain at 3.89 V, A's drain node at 4.04 V above it, GA rising through 1.03 V and VCAS at 1.62 V; the settled cycles peak at 2.14 V to 2.20 V. The clamps' gate reaches 2.36 V from VCAS at the same point.
+
+**A three-device stack costs too much efficiency.** Segment B (and A alike) was rebuilt on the schematic as a switch and two cascodes, the lower cascode's gate clamped to VCAS by an lvt PMOS gated from the middle node, the upper one's clamped to the lower gate by a PMOS on the clamp gate, each with a MIM to VSS. The runs were one-off acceptance runs of the schematic with 172 fF at D standing for the drawn wiring. The two-device schematic gives 6.28 dBm at 35.6 % drain efficiency at ss, 85 C and 1.35 V, and 38.5 % with 27.8 mW of supply at tt. The recorded attempts:
+
+| Attempt | Change | ss_hot 1.35 V | tt 1.5 V |
+|---|---|---|---|
+| 1 | 300 um switch, 450 um standard-threshold cascodes | 3.97 dBm, 21.0 % | 28.1 %, 29.9 mW |
+| 2 | lvt cascodes, network retuned | 4.53 dBm, 22.6 % | 29.7 %, 30.7 mW |
+| 3 | larger gate MIMs and clamps, 300 um cascodes | 5.13 dBm, 26.9 % | 31.1 %, 28.6 mW |
+| 4 | lvt switch, network retuned with 0.45 of the swing capacitance cancelled | 6.04 dBm, 26.9 % | 28.4 %, 33.0 mW |
+| 5 | attempt 4 with the middle nodes' junctions removed, the bound of a merged-diffusion drawing | 6.24 dBm, 29.1 % | 30.3 %, 31.9 mW |
+
+Every version held the stack into 3:1 (1.81 V at ff, -20 C and 1.65 V for attempt 2, the highest device being switch B), so the stress itself is solved by the third device. Wider cascodes (600 um and 900 um) lost more. A one-off copy of attempt 3's ss_hot deck shows the cause. From 230 ps to 383 ps of the cycle, while GB is low and D rises from 0.57 V to 2.2 V, the upper cascode carries 12 mA falling to 3 mA into the middle node (0.45 V to 1.29 V) and the switch's drain below it, as a source follower with 0.5 V to 1 V across it. It dissipates 2.77 mW against 1.67 mW for the two-device cascode, and segment B's three devices 5.6 mW against 3.3 mW. The locked rows drain_eff_high (30 % at the worst corner) and supply_power_high (28 mW at tt) would fail, so the two-device stack stays, and vds_mismatch, vds_load_step and clamp_oxide_mismatch are listed.
+
 ## Bias
 
 **The start-up branch is not needed in the benches' ramps.** While choosing a planted fault, the start-up pull-down XM16 was tied to DIODE and to IDRV in place of PG, and XM7's gate to PG: in one-off startup runs at tt, ss_cold and ff_hot the bias still reached its operating point within 0.03 % after both ramps, because the ramps themselves start the loop. The startup rows therefore show that the bias starts, not that the branch is what starts it. The planted fault draws the 4:1 pair the wrong way round instead, which the start-up row catches at ss_cold.
@@ -161,3 +177,5 @@ The figures below come from `signoff sim` runs of the en_pulse, en_abort, enable
 **A deck parameter used only inside an expression was refused.** The shutdown deck first used its phase only in the expression for EN's falling time, and signoff refused the rows that set it, because it looks for the parameter written as {phase} in the deck. The deck now also carries it on a constant source, phase_node.
 
 **The CPU-time report stopped at the bias loop.** The report reads ngspice's analysis time from each run log, and the AC-only bias_loop deck printed none, so the report failed. The deck now ends with `rusage all` like the others.
+
+**The antenna deck stopped on pi.** ngspice knows no pi in `.param` expressions, so the deck's first version failed on every parameter derived from the phase. It now writes out the constant.
