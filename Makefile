@@ -15,9 +15,7 @@ LOW_RANGE_DBM := -3.3
 
 # The transistor high range comes out about 0.4 dB below the stage model at tt.
 # The target holds the total supply at tt under 28 mW with the driver's 8 mW.
-# With the redrawn switch 9.4 dBm gave R_D = 103 ohm, and cascode B reached
-# 2.06 V after a 30 ns EN pulse at ss, -20 C and 1.65 V; 9.5 dBm gives 99.6 ohm.
-HIGH_RANGE_DBM := 9.5
+HIGH_RANGE_DBM := 9.4
 
 # The network cancels this fraction of the switch's swing capacitance at f0. In
 # transistor runs at tt and ss_cold over fractions of 0.5 to 1.5, the drain
@@ -86,7 +84,7 @@ $(LAYOUT_DIR)/jabifa_switch.gds: layout/jabifa_switch.tcl
 	rm -f $@
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/jabifa_switch.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 \
 	  || (cat $(LAYOUT_DIR)/magic.log; exit 1)
-	grep -E "^(placing|outline|magic drc|wrote|port)|Strap|strap" $(LAYOUT_DIR)/magic.log
+	grep -E "^(placing|outline|magic drc|wrote)|Strap|strap" $(LAYOUT_DIR)/magic.log
 	test -s $@
 
 layout: $(LAYOUT_DIR)/jabifa_switch.gds
@@ -138,7 +136,7 @@ plot-enable: layout
 # open, so only an error (exit 2 or more) stops it, and the plot then needs
 # the run's node file.
 ANTENNA_CORNER := ff_cold
-ANTENNA_PHASE := 270
+ANTENNA_PHASE := 90
 
 plot-antenna: layout
 	rm -rf build/plots_antenna

@@ -35,8 +35,8 @@ XEN clamp_foot EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 
 * segment A ballast
 * R_bal = 345.8/(w+0.156) + 325*(l+0.247)/w ohm at tt (w and l in um),
-* so 157 ohm at w = 10 gives l = 3.55.
-XBAL D da VSS sky130_fd_pr__res_high_po w=10 l=3.55 $ 157 ohm, centres the low range over its corners and mismatch
+* so 153 ohm at w = 10 gives l = 3.43.
+XBAL D da VSS sky130_fd_pr__res_high_po w=10 l=3.43 $ 153 ohm, centres the low range over its corners and mismatch
 
 * segment A stack
 XSA sa GA VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ R_on,A near 15 % of the ballast, small so the ballast charges little of A in the off half

@@ -39,8 +39,8 @@ c1 mid B 1p
 
 def test_network_of_the_project_maps_onto_the_model():
     values, devices = model.read_network(model.subcircuit(NETWORK, "jabifa_network"))
-    assert values["l_choke"] == pytest.approx(9.5e-9)
-    assert values["r_choke"] == pytest.approx(12.19)
+    assert values["l_choke"] == pytest.approx(8.5e-9)
+    assert values["r_choke"] == pytest.approx(10.9)
     assert values["c_wire_out"] == pytest.approx(20e-15)
     assert {name for name, *_ in devices} == {"xctrap", "xctank", "xcmatch", "xcblock", "xcdec", "xrdec"}
     resistor = next(device for device in devices if device[0] == "xrdec")

@@ -92,7 +92,7 @@ The rows that are not met yet, the design targets that are missed, and the parts
 
 ## Layout
 
-The switch stage is drawn by layout/jabifa_switch.tcl from the kit's device generators: segment B's stack on the left, the gate networks and clamps in the middle, segment A with its ballast beside it on the right, the gate MIMs under the VSS bar, and the clamp-gate MIM and divider above the D bus. The D bus runs on met3 and met4 over the top of the cascodes and the VSS bar on met3 under the switches, each across the full cell width, and the script prints each port's capacity against the 80 mA peak. Every stack strip is contacted from its own end only, so the middle nodes' metal1 never runs beside the drain's, and the cascode guard rings are tied to VSS on metal. It is clean in the kit's DRC decks and matches its schematic in LVS, through `signoff run signoff/jabifa_switch.toml`. Every bench simulates its Magic extraction, capacitance only.
+The switch stage is drawn by layout/jabifa_switch.tcl from the kit's device generators: segment B's stack on the left with its drain strap up to the D bus, the gate networks and clamps in the middle, segment A with its ballast on the right, the gate MIMs under the VSS bus, and the clamp-gate MIM and divider above the D bus. It is clean in the kit's DRC decks and matches its schematic in LVS, through `signoff run signoff/jabifa_switch.toml`. Every bench simulates its Magic extraction, capacitance only.
 
 ![Switch stage layout](doc/jabifa_switch_layout.png)
 
