@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). The amplifier at typical was then reviewed in one-off runs of its acceptance deck with extra nodes saved (8 to 11), and the changed plan, with the damped driver supply, the new clamp drive and the drawn switch, got one more review by hand calculation and single-device runs (R1 to R8). The model's drive sweep on the transistors then found one more case (S1). The power-down plan was reviewed by reading and hand calculation against the netlists of that time (P1 to P5), and so was the plan for a wake-up from any state, against the netlists and measured runs of the landed power-down mode (E1 to E5). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI. Figures marked CI come from CI's ``signoff run`` of this revision, with the switch extracted from its layout and the other blocks as schematics.
+The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). The amplifier at typical was then reviewed in one-off runs of its acceptance deck with extra nodes saved (8 to 11), and the changed plan, with the damped driver supply, the new clamp drive and the drawn switch, got one more review by hand calculation and single-device runs (R1 to R8). The model's drive sweep on the transistors then found one more case (S1). The power-down plan was reviewed by reading and hand calculation against the netlists of that time (P1 to P5), and so was the plan for a wake-up from any state, against the netlists and measured runs of the landed power-down mode (E1 to E5). The robustness plan was reviewed by hand calculation with measured one-off figures (W1 to W5), and the drawn switch by a review of its layout (L1 to L7). The redraw with L1 to L5 and L7 was built and held back, as its rows say. Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI. Figures marked CI come from CI's ``signoff run`` of this revision, with the switch extracted from its layout and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -201,4 +201,39 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - The limiter's open-loop phase margin cannot be run, because its loop exists only with a carrier present and ngspice has no periodic analysis.
      - A check that cannot run
      - No limiter was added, so there is no loop to show. The antenna bench can step the load from 50 ohm to 3:1 in the middle of the carrier, which is the transient test that such a loop would get.
-     - Now: vds_load_step at ff_cold 1.65 V, 90 degrees, missed and listed (2.36 V).
+     - Now: vds_load_step at ff_cold 1.65 V, 90 degrees, missed and listed (1.84 V before the step, 2.36 V two cycles after it).
+   * - L1
+     - D and VSS leave the cell as 4 um met2 and met3 bars, which carry about 8.6 mA by the script's own figures against the 80 mA peak and 13 mA average.
+     - The drawn ports cannot carry the current
+     - A redraw ran D on met3 and met4 and VSS on met3 across the cell (85.6 um, 128 mA printed against 80 mA). It was held back because the stack reached 2.064 V at EN's edges with the network retuned on its extraction.
+     - Open, listed as switch_redraw (CI of 49b9e2a for the redraw).
+   * - L2
+     - Full-length metal1 on every source and drain strip couples D to sb (94 fF of the 172 fF that the extraction adds at D).
+     - Detunes the network and couples the drain into the middle node
+     - Contacting each strip from its own end cut D to sb to 52 fF in the redraw. An RC extraction shows the cost in the strips' li (ron_b 37.7 ohm against 26.7 ohm for the landed drawing), which the capacitance-only benches do not see.
+     - Open, listed as switch_redraw and switch_resistance.
+   * - L3
+     - Segment B's drain strap runs about 10 um over empty field to reach the ballast above segment A, and covers the cascode's top gate row.
+     - Adds drain capacitance and hides the gate row
+     - The redraw ran the D bus over the top of the cascodes, placed the ballast beside segment A and contacted the cascode gates from one side.
+     - Open, listed as switch_redraw.
+   * - L4
+     - The cascodes' guard rings reach VSS only through the substrate.
+     - A floating ring in a drawn power stage
+     - The redraw tied both rings to VSS on metal.
+     - Open, listed as switch_redraw.
+   * - L5
+     - The layout plot has no scale or labels, the met3 and met4 plates hide the stacks, and the script's constants carry no reasons.
+     - The drawing cannot be reviewed from the documents
+     - The redraw's plot had a scale bar, labels and outlined top plates, and its constants stated their rules.
+     - Open, listed as switch_redraw.
+   * - L6
+     - ron_b is 14.07 ohm against the plan's 8 ohm, with the schematic alone at 13.81 ohm, so the gap is the devices' sizing.
+     - A plan budget missed
+     - Widening the cascode cost drain efficiency in the first design, and a third device in the stack (W1) cost more.
+     - Now: ron_b on the drawn switch, listed.
+   * - L7
+     - A redraw removes the slip of the layout fault.
+     - A fault that no longer applies
+     - The redraw came with its own fault (cascode B's gate row 0.3 um short of its spine, caught by LVS). The landed drawing keeps its fault.
+     - Now: the fault of signoff/jabifa_switch.toml, caught by LVS.

@@ -73,6 +73,9 @@ The project adds rows of its own, which hold the devices and modes that the spec
 | Stack Vds over a 10 ns supply ramp with the carrier present | at most 2.0 V | 1.894 V | ff_cold |
 | Settled output after that ramp | at least 6 dBm | 6.93 dBm | ss_cold |
 | Segment B's stack on-resistance, drawn switch alone | at most 8 ohm | 14.1 ohm (missed) | ss_hot |
+| Stack Vds into a 3:1 antenna at eight phases, 1.65 V | at most 2.0 V | 2.74 V (missed, the carrier's third cycle at 90 degrees) | ff_cold |
+| Stack Vds with the antenna stepped from 50 ohm to 3:1 | at most 2.0 V | 2.36 V (missed) | ff_cold, 90 degrees |
+| Clamp gate against VCAS into a 3:1 antenna | at most 2.0 V | 2.36 V (missed) | ff_cold, 90 degrees |
 
 At tt and 1.5 V the high range gives 8.88 dBm with 40.5 % drain efficiency, and the driver and bias draw 8.4 mW of the 27.5 mW. With EN low and no carrier the amplifier draws 1.5 nA at tt and 0.21 uA at ff_hot.
 

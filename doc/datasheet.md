@@ -153,6 +153,27 @@ The figures of this section come from CI's startup and acceptance benches (switc
 
 When both supplies ramp in 10 ns with EN tied to the rail and a 0 dBm carrier on from the start (startup_rf bench, CI), the driver waits for its power-up hold to let go before READY, and the output settles at 6.93 dBm at ss, -20 C, 1.35 V, 10.54 dBm at ff, -20 C, 1.65 V and 9.87 dBm at ff, 85 C, 1.65 V, with the stack at most 1.894 V (ff, -20 C).
 
+## Antenna mismatch
+
+A patch worn on the body detunes its antenna, so expect a 3:1 mismatch at RFOUT in normal use. The antenna bench (benches/antenna.sp) drives a load of reflection 0.5 at one of eight phases for 60 carrier cycles at 1.65 V and 0 dBm of drive, and takes the stack's peaks over the whole run, the carrier's start and stop included. The output is the power into the mismatched load over the last 20 cycles, from its own voltage and current. The table comes from `signoff sim signoff/jabifa.toml antenna --corner ff_cold,ss_cold` with the switch extracted.
+
+| Phase | ff, -20 C: stack peak | ff, -20 C: output | ss, -20 C: stack peak | ss, -20 C: output |
+|---|---|---|---|---|
+| 0 degrees | 2.21 V | 12.05 dBm | 1.87 V | 11.63 dBm |
+| 45 degrees | 2.58 V | 9.75 dBm | 2.06 V | 9.83 dBm |
+| 90 degrees | 2.74 V | 7.84 dBm | 2.53 V | 7.59 dBm |
+| 135 degrees | 2.63 V | 6.93 dBm | 2.65 V | 6.25 dBm |
+| 180 degrees | 2.44 V | 7.02 dBm | 2.53 V | 5.92 dBm |
+| 225 degrees | 2.45 V | 8.11 dBm | 2.43 V | 6.60 dBm |
+| 270 degrees | 2.73 V | 10.15 dBm | 2.33 V | 8.29 dBm |
+| 315 degrees | 2.53 V | 12.30 dBm | 2.34 V | 10.65 dBm |
+
+The stack is not held within the specification's 2.0 V into a 3:1 antenna, and vds_mismatch is listed. At ff, -20 C and 90 degrees the highest peak (2.74 V, cascode A) falls in the carrier's third cycle, and the settled cycles still reach 2.14 V to 2.20 V. When the load steps from 50 ohm to 3:1 at 90 degrees in the 30th cycle, the stack goes from 1.84 V to 2.36 V two cycles after the step and settles at 2.15 V. A stack of three devices held the settled cycles under 2.0 V on the schematic but cost 8 to 15 points of drain efficiency at ss, 85 C, more than the high range's efficiency and supply rows allow.
+
+![Burst into a 3:1 antenna at 90 degrees, ff, -20 C, 1.65 V](plot_antenna.png)
+
+The curves come from `make plot-antenna`, one antenna run at ff, -20 C, 1.65 V and 90 degrees.
+
 ## Input drive
 
 Drive RFIN with 0 dBm to +2 dBm available from 50 ohm. The table gives the high range's output power on the transistors (switch extracted) at the slow corners and 1.35 V, from the `make sweeps` run in 2 dB steps:
@@ -224,5 +245,10 @@ These rows stand in signoff/pending with their reasons:
 | Low range drain efficiency (stretch) | 8.3 % at ss, 85 C | 15 % |
 | Cascode Vds at the crossing of slow transistors with low passives | 2.01 V, -20 C, 1.65 V | at most 2.0 V |
 | The model's EN port | ignored | power-down current and wake-up in the model |
+| Stack Vds into a 3:1 antenna, eight phases, 1.65 V | 2.74 V at ff, -20 C, 90 degrees (the carrier's third cycle) | at most 2.0 V (project row) |
+| Stack Vds with the antenna stepped from 50 ohm to 3:1 | 2.36 V at ff, -20 C, 90 degrees | at most 2.0 V (project row) |
+| Clamp gate against VCAS into a 3:1 antenna | 2.36 V at ff, -20 C, 90 degrees | at most 2.0 V (project row) |
+| Switch on-resistance with RC extraction | 26.7 ohm at ss, 85 C (14.1 ohm capacitance only) | the benches simulate capacitance only |
+| The switch redrawn with its layout review's repairs | held back: 2.064 V at EN's edges at ss, -20 C, 1.65 V | at most 2.0 V |
 
 The on-resistance and the driver's supply are plan budgets that the specification's rows do not hold: the high range still makes 6.27 dBm at ss_hot and the supply stays under 28 mW at tt. The crossing is outside the specification's corners, whose cascode peak is 1.95 V, and was run on the revision before the power-down mode.

@@ -84,6 +84,10 @@ Each note records a failure met while designing JABIFA, its cause and its fix. F
 
 **The extraction is one device a finger.** Magic extracts 198 transistors. In CI an acceptance run takes 43 s of CPU on average and up to 48 s, against 9 s on the schematic at tt, and a 60-cycle mismatch run takes up to 27 s, so both stay inside the plan's 60 s and 35 s. Three CI runs of nearly the same circuit read 48 s to 66 s and 26 s to 33 s at most, the highest with other simulations sharing the machine, so these figures move with the load.
 
+**The redrawn switch was held back.** The switch was redrawn with its layout review's repairs: the D bus on met3 and met4 across the cell over the cascodes and the VSS bar on met3, each 85.6 um wide (128 mA against the 80 mA peak, printed by the script), the stack strips contacted from their own ends, the cascode gates from one side, the ballast beside segment A, and the cascode guard rings tied to VSS on metal. It was DRC and LVS clean, and the extracted capacitors at D summed to 136 fF against 172 fF, of which 52 fF from D to sb against 94 fF. The tuning's C_out at 3f0 fell from 0.426 pF to 0.392 pF (0.261 pF for the schematic alone). On that extraction make tune chose R_D = 103 ohm, and cascode B reached 2.057 V after a 30 ns EN pulse at ss, -20 C and 1.65 V (one en_pulse run), so the tuning's target was raised to 9.5 dBm (R_D = 99.6 ohm, 1.950 V) and the ballast lengthened to 3.55 um. CI's run of that revision (49b9e2a) then missed the locked enable_vds row with 2.064 V at ss, -20 C and 1.65 V (1.942 V before), while the other rows held. The drawing and the network that landed before were restored, and the repairs stay open as switch_redraw.
+
+**End contacts cost resistance that the benches do not see.** The benches simulate the drawn switch with capacitance only. An RC extraction of the switch (one-off `signoff sim` of switch_ron with parasitics = "rc") gives ron_b 26.7 ohm at ss, 85 C for the landed drawing against 14.07 ohm from the capacitance-only extraction, because the current runs along the strips in li. With the strips' metal on 40 % of their length from each end it rose to 52.8 ohm, and with 50 %, where the drain and source metal meet without overlapping, to 37.7 ohm. The whole amplifier with the RC-extracted switch did not finish an acceptance run within signoff's 30 minutes (about 19,900 resistors), so the effect on the output power is not known, and this is listed.
+
 ## Model
 
 The figures below come from runs of the model bench (jabifa/model.py) at tt and ss_hot in the high range and at tt in the low range, with the header and netlists of `signoff sim signoff/jabifa.toml model` (switch extracted), against the transistor run that the same bench makes on the acceptance harness. The error is the model's output power less the transistors'.
@@ -146,7 +150,7 @@ The figures below come from `signoff sim` runs of the en_pulse, en_abort, enable
 
 ## Antenna mismatch
 
-**The two-device stack fails into a 3:1 antenna.** The antenna deck drives a 3:1 load (reflection 0.5) at eight phases. At ff, -20 C and 1.65 V the drain reaches 4.61 V and cascode A 2.74 V at 90 degrees, and at ss, -20 C and 1.65 V cascode A reaches 2.65 V (`signoff sim` of the antenna bench, switch extracted). A one-off copy of the worst deck with the stack and gate nodes saved puts the 2.74 V in the carrier's third cycle, 196 degrees into the source's cycle, with the drain at 3.89 V, A's drain node at 4.04 V above it, GA rising through 1.03 V and VCAS at 1.62 V; the settled cycles peak at 2.14 V to 2.20 V. The clamps' gate reaches 2.36 V from VCAS at the same point.
+**The two-device stack fails into a 3:1 antenna.** The antenna deck drives a 3:1 load (reflection 0.5) at eight phases. At ff, -20 C and 1.65 V the drain reaches 4.61 V and cascode A 2.74 V at 90 degrees, and at ss, -20 C and 1.65 V the stack reaches 2.65 V (`signoff sim` of the antenna bench, switch extracted). A one-off copy of the worst deck with the stack, gate and supply nodes saved puts the 2.74 V in the carrier's third cycle, 196 degrees into the source's cycle, with the drain at 3.86 V, A's drain node at 3.93 V above it, GA rising through 1.02 V and VCAS at 1.62 V; the settled cycles peak at 2.14 V to 2.20 V. With the load stepped from 50 ohm to 3:1 in the 30th cycle at the same phase, the stack goes from 1.84 V to 2.36 V two cycles after the step and settles at 2.15 V.
 
 **A three-device stack costs too much efficiency.** Segment B (and A alike) was rebuilt on the schematic as a switch and two cascodes, the lower cascode's gate clamped to VCAS by an lvt PMOS gated from the middle node, the upper one's clamped to the lower gate by a PMOS on the clamp gate, each with a MIM to VSS. The runs were one-off acceptance runs of the schematic with 172 fF at D standing for the drawn wiring. The two-device schematic gives 6.28 dBm at 35.6 % drain efficiency at ss, 85 C and 1.35 V, and 38.5 % with 27.8 mW of supply at tt. The recorded attempts:
 
@@ -158,7 +162,7 @@ The figures below come from `signoff sim` runs of the en_pulse, en_abort, enable
 | 4 | lvt switch, network retuned with 0.45 of the swing capacitance cancelled | 6.04 dBm, 26.9 % | 28.4 %, 33.0 mW |
 | 5 | attempt 4 with the middle nodes' junctions removed, the bound of a merged-diffusion drawing | 6.24 dBm, 29.1 % | 30.3 %, 31.9 mW |
 
-Every version held the stack into 3:1 (1.81 V at ff, -20 C and 1.65 V for attempt 2, the highest device being switch B), so the stress itself is solved by the third device. Wider cascodes (600 um and 900 um) lost more. A one-off copy of attempt 3's ss_hot deck shows the cause. From 230 ps to 383 ps of the cycle, while GB is low and D rises from 0.57 V to 2.2 V, the upper cascode carries 12 mA falling to 3 mA into the middle node (0.45 V to 1.29 V) and the switch's drain below it, as a source follower with 0.5 V to 1 V across it. It dissipates 2.77 mW against 1.67 mW for the two-device cascode, and segment B's three devices 5.6 mW against 3.3 mW. The locked rows drain_eff_high (30 % at the worst corner) and supply_power_high (28 mW at tt) would fail, so the two-device stack stays, and vds_mismatch, vds_load_step and clamp_oxide_mismatch are listed.
+Every version held the stack into 3:1 on the phases tried (1.81 V at ff, -20 C and 1.65 V for attempt 2 at 90, 135 and 270 degrees, the highest device being switch B), so the third device solves the stress. Wider cascodes (600 um and 900 um) lost more. A one-off copy of attempt 3's ss_hot deck shows the cause. From 230 ps to 383 ps of the cycle, while GB is low and D rises from 0.57 V to 2.2 V, the upper cascode carries 12 mA falling to 3 mA into the middle node (0.45 V to 1.29 V) and the switch's drain below it, as a source follower with 0.5 V to 1 V across it. It dissipates 2.77 mW against 1.67 mW for the two-device cascode, and segment B's three devices 5.6 mW against 3.3 mW. The locked rows drain_eff_high (30 % at the worst corner) and supply_power_high (28 mW at tt) would fail, so the two-device stack stays, and vds_mismatch, vds_load_step and clamp_oxide_mismatch are listed.
 
 ## Bias
 
