@@ -517,6 +517,7 @@ npa VPA VDD VSS RFIN RANGE RFOUT jabifa_fitted
 .ends jabifa_top
 .model jabifa_fitted jabifa_pa {values}
 {sources(setting)}
+rload rfout 0 50
 .save {WAVE_COLUMNS}
 .control
 run
@@ -547,6 +548,8 @@ def transistor_run(setting):
     harness = open(HARNESS).read()
     harness = re.sub(r'(?m)^\.include\s+"\.\./spice/jabifa_top\.spice"\s*$', "", harness)
     harness = re.sub(r'(?m)^\.include\s+"rf_sources\.inc"\s*$', lambda _: sources(setting, setting.header), harness)
+    peaks = open(os.path.join(os.path.dirname(HARNESS), "stack_peaks.inc")).read()
+    harness = re.sub(r'(?m)^\.include\s+"stack_peaks\.inc"\s*$', lambda _: peaks, harness)
     if ".endc" not in harness or re.search(r"(?im)^\.include", harness):
         raise BenchError(f"{HARNESS} has changed shape; the bench cannot place its drain probes")
     vectors = stack_devices(setting)
