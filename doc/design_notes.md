@@ -183,3 +183,5 @@ Every version held the stack into 3:1 on the phases tried (1.81 V at ff, -20 C a
 **The CPU-time report stopped at the bias loop.** The report reads ngspice's analysis time from each run log, and the AC-only bias_loop deck printed none, so the report failed. The deck now ends with `rusage all` like the others.
 
 **The antenna deck stopped on pi.** ngspice knows no pi in `.param` expressions, so the deck's first version failed on every parameter derived from the phase. It now writes out the constant.
+
+**The model bench lost its harness.** The model bench copies the acceptance harness into its own decks. Once the stack peaks moved to their own include and the 50 ohm load out of the shared sources, it refused the harness and its behavioural deck ran with RFOUT unloaded, so model_pout gave no value in CI's run of c235a3d. The bench now inlines the include and loads its behavioural deck itself (model_pout 0.027 dB at tt in one run).
