@@ -237,3 +237,8 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - A fault that no longer applies
      - The redraw came with its own fault (cascode B's gate row 0.3 um short of its spine, caught by LVS). The landed drawing keeps its fault.
      - Now: the fault of signoff/jabifa_switch.toml, caught by LVS.
+   * - D1
+     - The documents said that the RC-extracted switch's output is not known, and named neither the ground path nor the top of the band.
+     - Documents claimed more than holds
+     - The datasheet and README now state these misses in words.
+     - No run; documents only.

@@ -87,8 +87,8 @@ The rows that are not met yet, the design targets that are missed, and the parts
 |---|---|---|
 | VPA | supply | Output-stage supply through the choke, 1.35 V to 1.65 V |
 | VDD | supply | Driver and bias supply, the same battery rail |
-| VSS | ground | Common ground |
-| RFIN | input | 2.45 GHz carrier, 0 dBm available from 50 ohm, AC-coupled on chip |
+| VSS | ground | Common ground, the host chip's ground, ideal in every bench; a bond wire in the ground path fails the stack's 2.0 V at ss and ff, -20 C, 1.65 V |
+| RFIN | input | 2.45 GHz carrier, 0 dBm available from 50 ohm, AC-coupled on chip; the rows are held at 2.45 GHz, and at 2.480 GHz the stack fails 2.0 V at ff, -20 C, 1.65 V |
 | RANGE | input | CMOS level from VDD, 1 for the high range and 0 for the low range |
 | EN | input | CMOS level from VDD, 1 runs the amplifier and 0 powers it down, whatever RANGE and RFIN do |
 | RFOUT | output | To the 50 ohm antenna, DC-blocked |

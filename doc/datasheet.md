@@ -35,7 +35,8 @@ The carrier is AC-coupled into an inverter biased just below its trip point by a
 |---|---|
 | VPA and VDD | 1.35 V to 1.65 V, one battery rail |
 | Temperature | -20 C to 85 C |
-| Carrier | 2.45 GHz, 0 dBm available from 50 ohm (see Input drive) |
+| Carrier | 2.45 GHz, 0 dBm available from 50 ohm (see Input drive). The rows are held at 2.45 GHz; at 2.480 GHz, the top of the Bluetooth LE band, the stack fails 2.0 V at ff, -20 C, 1.65 V |
+| VSS | The host chip's ground, ideal in every bench. A bond wire (1 nH) in the ground path fails the stack's 2.0 V at ss and ff, -20 C, 1.65 V |
 | Load at RFOUT | 50 ohm |
 | Process | SKY130 typical, slow and fast transistors with their matching resistor and MIM corners |
 
@@ -45,7 +46,7 @@ The benches feed both supplies through 1 nH of bond wire and 0.1 ohm of pad, and
 
 Three netlists stand behind the figures, and every table says which one it shows:
 
-- Extracted: CI's `signoff run signoff/jabifa.toml` of this revision, with the switch simulated from its layout's extraction (capacitance only) and the driver, bias and network from their schematics with junction areas and wire loads. This is what the specification's rows are judged on.
+- Extracted: CI's `signoff run signoff/jabifa.toml` of this revision, with the switch simulated from its layout's extraction (capacitance only) and the driver, bias and network from their schematics with junction areas and wire loads. This is what the specification's rows are judged on. The wiring resistance of the switch is left out, and it costs the slow corners their output power margin (see What is not met).
 - Schematic: the CPU-time run of CI on d268490, the revision before the power-down mode, at tt only, with the switch's schematic. The network is tuned for the extracted drain, so the schematic is slightly detuned.
 - Model: the Verilog-A model (model/jabifa_pa.va) with its parameters fitted at each point, from the `make sweeps` run of e592b69 (doc/sweeps.csv and doc/model_corners.csv), which took 34 min of wall time with seven simulations at a time, 20 min of it for the model's 168 points.
 
@@ -61,6 +62,8 @@ Three netlists stand behind the figures, and every table says which one it shows
 | Limit | at least 6 dBm | at least 30 % | at most -25 dBc | at most -25 dBc | at most 2.0 V | at most 2.0 V |
 
 The Vds peaks are the higher of the runs at 1.35 V and 1.65 V at each corner's process and temperature, over the whole run with carrier start and stop. The least margin is 0.27 dB of output power at ss_hot and 0.05 V of cascode Vds at ss_cold 1.65 V. At tt the amplifier draws 27.5 mW in all (limit 28 mW), 19.1 mW from VPA and 8.4 mW for the driver and bias, and its power-added efficiency is 27.9 % against the stretch aim of 40 %.
+
+The stack's rows hold at the five locked corners. Typical transistors at -20 C and 1.65 V take cascode A to 2.068 V in the carrier's third cycle, at segment A's turn-on edge while the drain is still high and VCAS sags from the clamps' first charge, and +2 dBm of drive at 1.65 V takes the stack to 2.008 V at tt and 2.064 V at ff, -20 C (signoff sim of the acceptance bench, switch extracted). So the stack fails 2.0 V at those points.
 
 ### Low range, extracted
 
@@ -112,7 +115,7 @@ In the high range both segments switch, and segment B carries most of the curren
 
 Pull EN low and the amplifier powers down whatever RANGE and RFIN do. The driver's chain loses its supply through a header and its rail is emptied, the bias stops and holds VCAS at VDD, the clamp divider is cut, and once the driver's rail is down GA and GB are held at VSS and the input node is tied to VSS through its bias resistor. You can leave the carrier on at RFIN, since it moves nothing at the output.
 
-A power-down that has begun always runs until the bias is off, even if EN returns at once, so every wake-up starts from the same state. Drive EN high and the bias then starts with a kick that lasts until one unit of its mirror outpulls a reference resistor. The driver lets the first gate pulses through only after READY, which rises once the bias is valid, the clamp gate has settled to within 0.032 VCAS of its level, VCAS is near VDD, and the driver's rail, its input bias and its power-up hold are where the first pulses need them. READY then holds until EN falls. The release is judged from those nodes, not from a delay, so a short power-down, a glitch shorter than a carrier period or a wake-up aborted by EN falling again all end in the same clean wake-up. Drive EN low again and the chain stops at the start of the next gate pulse: a pulse that has started always runs to its end, so the drain is never cut off at full current. With EN low at power-up nothing starts, and with EN tied high the power-up hold and the bias start-up work as before.
+A power-down that has begun always runs until the bias is off, even if EN returns at once, so every wake-up starts from the same state. Drive EN high and the bias then starts with a kick that lasts until one unit of its mirror outpulls a reference resistor. The driver lets the first gate pulses through only after READY, which rises once the bias is valid, the clamp gate has settled to within 0.032 VCAS of its level, VCAS is near VDD, and the driver's rail, its input bias and its power-up hold are where the first pulses need them. READY then holds until EN falls. The release is judged from those nodes, not from a delay, so a short power-down, a glitch shorter than a carrier period or a wake-up aborted by EN falling again all start the same wake-up. READY can rise part-way through a high half of the driver's chain, though, and then the first GB pulse is cut short and the drain flies higher in the next off half: at ss, -20 C and 1.65 V the stack passes 2.0 V at some phases of the carrier (2.002 V and 2.044 V with EN's fall moved 4/16 and 5/16 of a period later than in the en_pulse bench, 2 ns pulse, against 1.952 V at 0/16 and 8/16, signoff sim with the switch extracted). Drive EN low again and the chain stops at the start of the next gate pulse: a pulse that has started always runs to its end, so the drain is never cut off at full current. With EN low at power-up nothing starts, and with EN tied high the power-up hold and the bias start-up work as before.
 
 The table gives the figures per corner from CI's `signoff run` of this revision (switch extracted). The powerdown bench averages the supply current of both rails over the last microsecond of a 3 us transient with EN low and no carrier. The enable bench drives a 0 dBm carrier throughout, holds EN low for 20 ns, high for 200 ns and low for 20 ns, and measures the wake-up from EN's edge to the first cycle after which every cycle stays within 1 dB of the settled output, in the high range. Its stack peak runs at 1.65 V at every corner.
 
@@ -248,7 +251,7 @@ These rows stand in signoff/pending with their reasons:
 | Stack Vds into a 3:1 antenna, eight phases, 1.65 V | 2.74 V at ff, -20 C, 90 degrees (the carrier's third cycle) | at most 2.0 V (project row) |
 | Stack Vds with the antenna stepped from 50 ohm to 3:1 | 2.36 V at ff, -20 C, 90 degrees | at most 2.0 V (project row) |
 | Clamp gate against VCAS into a 3:1 antenna | 2.36 V at ff, -20 C, 90 degrees | at most 2.0 V (project row) |
-| Switch on-resistance with RC extraction | 26.7 ohm at ss, 85 C (14.1 ohm capacitance only) | the benches simulate capacitance only |
+| Switch on-resistance with RC extraction | 26.7 ohm at ss, 85 C (14.1 ohm capacitance only). With it the high range fails +6 dBm at ss, 1.35 V at -20 C and 85 C, and 30 % drain efficiency at ss, 85 C, 1.35 V, and holds at tt | the benches simulate capacitance only |
 | The switch redrawn with its layout review's repairs | held back: 2.064 V at EN's edges at ss, -20 C, 1.65 V | at most 2.0 V |
 
 The on-resistance and the driver's supply are plan budgets that the specification's rows do not hold: the high range still makes 6.27 dBm at ss_hot and the supply stays under 28 mW at tt. The crossing is outside the specification's corners, whose cascode peak is 1.95 V, and was run on the revision before the power-down mode.
