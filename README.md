@@ -76,6 +76,9 @@ The project adds rows of its own, which hold the devices and modes that the spec
 | Stack Vds into a 3:1 antenna at eight phases, 1.65 V | at most 2.0 V | 2.74 V (missed, the carrier's third cycle at 90 degrees) | ff_cold |
 | Stack Vds with the antenna stepped from 50 ohm to 3:1 | at most 2.0 V | 2.36 V (missed) | ff_cold, 90 degrees |
 | Clamp gate against VCAS into a 3:1 antenna | at most 2.0 V | 2.36 V (missed) | ff_cold, 90 degrees |
+| Stack Vds at typical transistors, -20 C and 85 C, both ranges, 1.35 V and 1.65 V | at most 2.0 V | 2.068 V (missed, the carrier's third cycle) | tt, -20 C, 1.65 V, high range |
+| Stack Vds with +2 dBm of drive, both ranges, 1.35 V and 1.65 V | at most 2.0 V | 2.064 V (missed) | ff_cold 1.65 V, high range |
+| Stack Vds with EN rising at eight phases of the carrier, 1.65 V | at most 2.0 V | 2.049 V (missed, 4/16 of a period) | tt, -20 C |
 
 At tt and 1.5 V the high range gives 8.88 dBm with 40.5 % drain efficiency, and the driver and bias draw 8.4 mW of the 27.5 mW. With EN low and no carrier the amplifier draws 1.5 nA at tt and 0.21 uA at ff_hot.
 

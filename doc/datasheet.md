@@ -63,7 +63,7 @@ Three netlists stand behind the figures, and every table says which one it shows
 
 The Vds peaks are the higher of the runs at 1.35 V and 1.65 V at each corner's process and temperature, over the whole run with carrier start and stop. The least margin is 0.27 dB of output power at ss_hot and 0.05 V of cascode Vds at ss_cold 1.65 V. At tt the amplifier draws 27.5 mW in all (limit 28 mW), 19.1 mW from VPA and 8.4 mW for the driver and bias, and its power-added efficiency is 27.9 % against the stretch aim of 40 %.
 
-The stack's rows hold at the five locked corners. Typical transistors at -20 C and 1.65 V take cascode A to 2.068 V in the carrier's third cycle, at segment A's turn-on edge while the drain is still high and VCAS sags from the clamps' first charge, and +2 dBm of drive at 1.65 V takes the stack to 2.008 V at tt and 2.064 V at ff, -20 C (signoff sim of the acceptance bench, switch extracted). So the stack fails 2.0 V at those points.
+The stack's rows hold at the five locked corners. Typical transistors at -20 C and 1.65 V take cascode A to 2.068 V in the carrier's third cycle, at segment A's turn-on edge while the drain is still high and VCAS sags from the clamps' first charge, and +2 dBm of drive at 1.65 V takes the stack to 2.008 V at tt and 2.064 V at ff, -20 C (CI's run of the project rows vds_tt_temp and vds_drive_top, switch extracted). So the stack fails 2.0 V at those points; both rows are listed in signoff/pending.
 
 ### Low range, extracted
 

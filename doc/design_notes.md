@@ -130,7 +130,7 @@ The figures below come from one-off `signoff sim` runs of the project's acceptan
 
 **A lone gate pad broke the metal1 area rule.** The generator's gate pad on a 2 um single-finger nfet is 0.29 um by 0.23 um, under met1.6's 0.083 um2 when nothing else joins it. The unused pad of XEN is widened to 0.5 um.
 
-**The stack passes 2.0 V beyond the locked corners, and is not mended yet.** In `signoff sim` runs of the acceptance deck (switch extracted), typical transistors at -20 C and 1.65 V take cascode A to 2.068 V in the carrier's third cycle, and +2 dBm of drive takes the stack to 2.008 V at tt and 2.064 V at ff, -20 C, both at 1.65 V. One-off copies of the tt deck with the stack, gate and VCAS nodes saved show two causes. GA rises about 0.07 of a period before GB, so segment A turns on while the drain is still near 3.3 V and cascode A peaks at that edge. Cascode B peaks at the drain's third-cycle peak while VCAS sags from 1.63 V to 1.48 V with the clamps' first charge. In one-off runs, halving GA's A1 stage (GA then rises with GB) and tripling the VCAS decoupling gave 1.895 V and 1.941 V at those points, and cost the low range 0.17 dB at ss, 85 C. That mend has not been run over the corners, the mismatch samples or the enable benches, so it is not in the netlists.
+**The stack passes 2.0 V beyond the locked corners.** In `signoff sim` runs of the acceptance deck (switch extracted), typical transistors at -20 C and 1.65 V take cascode A to 2.068 V in the carrier's third cycle, and +2 dBm of drive takes the stack to 2.008 V at tt and 2.064 V at ff, -20 C, both at 1.65 V (rows vds_tt_temp and vds_drive_top). One-off copies of the tt deck with the stack, gate and VCAS nodes saved show two causes. GA rises about 0.07 of a period before GB, so segment A turns on while the drain is still near 3.3 V and cascode A peaks at that edge. Cascode B peaks at the drain's third-cycle peak while VCAS sags from 1.63 V to 1.48 V with the clamps' first charge. Tripling the VCAS decoupling alone left cascode A at 2.007 V (tt, -20 C, 1.65 V, +2 dBm, one-off copy). Three ways of delaying GA's rise were tried in one-off runs and left out: halving both A1 and WA (low range -7.16 dBm at ss, 85 C, under its -7 dBm), A1 at 0.71 and WA at half size (-6.84 dBm there, 0.41 dB off a 0.57 dB margin), and two more inverters in GA's chain (GA then 0.08 of a period late). The fourth, A1 halved (GA rises with GB) with the decoupling tripled to 10.8 pF, held the new rows in `signoff sim` runs: 1.896 V at tt, -20 C, 1.65 V and 1.942 V at +2 dBm (ff, -20 C, 1.65 V), at a cost of 0.02 dB in the high range and 0.14 dB in the low range at ss, 85 C. But it moved READY's cut of the first GB pulse (below) onto the en_pulse deck's own phase: a 408 ps EN pulse at ss, -20 C, 1.65 V reached 2.102 V against 1.952 V, which fails the pulse_vds_ss_cold row. So it waits for the enable below, and the netlists keep their earlier sizes. The rows stay listed with their figures.
 
 **READY can cut the first GB pulse short.** In `signoff sim` runs of the en_pulse deck at ss, -20 C and 1.65 V (2 ns pulse, switch extracted), moving EN's fall 4/16 and 5/16 of a period later cut the first GB pulse after READY to 0.328 and 0.234 of a period (0.375 otherwise), and the stack reached 2.002 V and 2.044 V. ENL rises part-way through a high half of Y, so ZB starts its pulse late. In one-off runs, a latch that passes ENL's rise only in the first gate delays of Y's low half kept the first pulse whole (0.391 of a period) and the stack at 1.863 V at those phases. It is not in the netlists yet, for the same reason.
 
