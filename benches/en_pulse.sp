@@ -3,7 +3,9 @@
 .param cycles={40 + (width + 120n) * 2.45e9}
 .include "en_harness.inc"
 
-* EN falls after the 40th cycle and rises again after the width
+* EN falls phase sixteenths of a period after the 40th cycle and rises again after the width
+.param phase=0
 vwidth width_node 0 {width}
-.param en_fall={40 / 2.45e9} en_again={40 / 2.45e9 + width}
+vphase phase_node 0 {phase}
+.param en_fall={(40 + phase / 16) / 2.45e9} en_again={(40 + phase / 16) / 2.45e9 + width}
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). The amplifier at typical was then reviewed in one-off runs of its acceptance deck with extra nodes saved (8 to 11), and the changed plan, with the damped driver supply, the new clamp drive and the drawn switch, got one more review by hand calculation and single-device runs (R1 to R8). The model's drive sweep on the transistors then found one more case (S1). The power-down plan was reviewed by reading and hand calculation against the netlists of that time (P1 to P5), and so was the plan for a wake-up from any state, against the netlists and measured runs of the landed power-down mode (E1 to E5). The robustness plan was reviewed by hand calculation with measured one-off figures (W1 to W5), and the drawn switch by a review of its layout (L1 to L7). The redraw with L1 to L5 and L7 was built and held back, as its rows say. One row records stack peaks beyond the locked corners (S2). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI. Figures marked CI come from CI's ``signoff run`` of this revision, with the switch extracted from its layout and the other blocks as schematics.
+The plan was reviewed before the circuits were designed, by working concrete cases through it at the worst corners. A second review of the plan added two cases on mode changes (C1 and C2). The amplifier at typical was then reviewed in one-off runs of its acceptance deck with extra nodes saved (8 to 11), and the changed plan, with the damped driver supply, the new clamp drive and the drawn switch, got one more review by hand calculation and single-device runs (R1 to R8). The model's drive sweep on the transistors then found one more case (S1). The power-down plan was reviewed by reading and hand calculation against the netlists of that time (P1 to P5), and so was the plan for a wake-up from any state, against the netlists and measured runs of the landed power-down mode (E1 to E5). The robustness plan was reviewed by hand calculation with measured one-off figures (W1 to W5), and the drawn switch by a review of its layout (L1 to L7). The redraw with L1 to L5 and L7 was built and held back, as its rows say. Two rows record stack peaks beyond the locked corners and at EN's phases (S2, E7). Each row gives the failing case, its severity, the fix and the test or run that covers it. "Now" marks a run that this revision makes in CI. Figures marked CI come from CI's ``signoff run`` of this revision, with the switch extracted from its layout and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,8 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - Blocks the stack's 2.0 V beyond the locked corners
      - Five mends tried; none landed.
      - Now: vds_tt_temp and vds_drive_top, listed.
+   * - E7
+     - READY can rise part-way through a high half of Y and cut the first GB pulse.
+     - Blocks the stack's 2.0 V at EN's edges
+     - Five enables tried; none landed.
+     - Now: three rows over the carrier's phase, listed.

@@ -79,6 +79,9 @@ The project adds rows of its own, which hold the devices and modes that the spec
 | Stack Vds at typical transistors, -20 C and 85 C, both ranges, 1.35 V and 1.65 V | at most 2.0 V | 2.068 V (missed, the carrier's third cycle) | tt, -20 C, 1.65 V, high range |
 | Stack Vds with +2 dBm of drive, both ranges, 1.35 V and 1.65 V | at most 2.0 V | 2.064 V (missed) | ff_cold 1.65 V, high range |
 | Stack Vds with EN rising at eight phases of the carrier, 1.65 V | at most 2.0 V | 2.049 V (missed, 4/16 of a period) | tt, -20 C |
+| Stack Vds with EN low for 2 ns, its fall at sixteen phases, 1.65 V | at most 2.0 V | 2.044 V (missed, 5/16) | ss_cold |
+| Stack Vds with EN falling 8 ns into a wake-up, sixteen phases, 1.65 V | at most 2.0 V | 2.052 V (missed, 6/16) | ss_cold |
+| Stack Vds with EN rising from a long power-down, sixteen phases, 1.65 V | at most 2.0 V | 2.090 V (missed, 12/16) | ss_cold |
 
 At tt and 1.5 V the high range gives 8.88 dBm with 40.5 % drain efficiency, and the driver and bias draw 8.4 mW of the 27.5 mW. With EN low and no carrier the amplifier draws 1.5 nA at tt and 0.21 uA at ff_hot.
 

@@ -115,7 +115,7 @@ In the high range both segments switch, and segment B carries most of the curren
 
 Pull EN low and the amplifier powers down whatever RANGE and RFIN do. The driver's chain loses its supply through a header and its rail is emptied, the bias stops and holds VCAS at VDD, the clamp divider is cut, and once the driver's rail is down GA and GB are held at VSS and the input node is tied to VSS through its bias resistor. You can leave the carrier on at RFIN, since it moves nothing at the output.
 
-A power-down that has begun always runs until the bias is off, even if EN returns at once, so every wake-up starts from the same state. Drive EN high and the bias then starts with a kick that lasts until one unit of its mirror outpulls a reference resistor. The driver lets the first gate pulses through only after READY, which rises once the bias is valid, the clamp gate has settled to within 0.032 VCAS of its level, VCAS is near VDD, and the driver's rail, its input bias and its power-up hold are where the first pulses need them. READY then holds until EN falls. The release is judged from those nodes, not from a delay, so a short power-down, a glitch shorter than a carrier period or a wake-up aborted by EN falling again all start the same wake-up. READY can rise part-way through a high half of the driver's chain, though, and then the first GB pulse is cut short and the drain flies higher in the next off half: at ss, -20 C and 1.65 V the stack passes 2.0 V at some phases of the carrier (2.002 V and 2.044 V with EN's fall moved 4/16 and 5/16 of a period later than in the en_pulse bench, 2 ns pulse, against 1.952 V at 0/16 and 8/16, signoff sim with the switch extracted). Drive EN low again and the chain stops at the start of the next gate pulse: a pulse that has started always runs to its end, so the drain is never cut off at full current. With EN low at power-up nothing starts, and with EN tied high the power-up hold and the bias start-up work as before.
+A power-down that has begun always runs until the bias is off, even if EN returns at once, so every wake-up starts from the same state. Drive EN high and the bias then starts with a kick that lasts until one unit of its mirror outpulls a reference resistor. The driver lets the first gate pulses through only after READY, which rises once the bias is valid, the clamp gate has settled to within 0.032 VCAS of its level, VCAS is near VDD, and the driver's rail, its input bias and its power-up hold are where the first pulses need them. READY then holds until EN falls. The release is judged from those nodes, not from a delay, so a short power-down, a glitch shorter than a carrier period or a wake-up aborted by EN falling again all start the same wake-up. READY can rise part-way through a high half of the driver's chain, though, and then the first GB pulse is cut short and the drain flies higher in the next off half, so the stack fails 2.0 V at some phases of the carrier. In CI's run (switch extracted, 1.65 V) it reaches 2.044 V at ss, -20 C with EN's fall 5/16 of a period later than in the en_pulse bench (2 ns pulse; 1.952 V at fourteen of the sixteen phases), 2.052 V there with the aborted wake-up of the en_abort bench moved 6/16 of a period, 2.090 V there with EN's rise from a long power-down 12/16 of a period later than in the enable bench, and 2.049 V at tt, -20 C with EN's rise 4/16 of a period later than in the enable bench. These rows are listed in signoff/pending. Drive EN low again and the chain stops at the start of the next gate pulse: a pulse that has started always runs to its end, so the drain is never cut off at full current. With EN low at power-up nothing starts, and with EN tied high the power-up hold and the bias start-up work as before.
 
 The table gives the figures per corner from CI's `signoff run` of this revision (switch extracted). The powerdown bench averages the supply current of both rails over the last microsecond of a 3 us transient with EN low and no carrier. The enable bench drives a 0 dBm carrier throughout, holds EN low for 20 ns, high for 200 ns and low for 20 ns, and measures the wake-up from EN's edge to the first cycle after which every cycle stays within 1 dB of the settled output, in the high range. Its stack peak runs at 1.65 V at every corner.
 

@@ -132,7 +132,7 @@ The figures below come from one-off `signoff sim` runs of the project's acceptan
 
 **The stack passes 2.0 V beyond the locked corners.** In `signoff sim` runs of the acceptance deck (switch extracted), typical transistors at -20 C and 1.65 V take cascode A to 2.068 V in the carrier's third cycle, and +2 dBm of drive takes the stack to 2.008 V at tt and 2.064 V at ff, -20 C, both at 1.65 V (rows vds_tt_temp and vds_drive_top). One-off copies of the tt deck with the stack, gate and VCAS nodes saved show two causes. GA rises about 0.07 of a period before GB, so segment A turns on while the drain is still near 3.3 V and cascode A peaks at that edge. Cascode B peaks at the drain's third-cycle peak while VCAS sags from 1.63 V to 1.48 V with the clamps' first charge. Tripling the VCAS decoupling alone left cascode A at 2.007 V (tt, -20 C, 1.65 V, +2 dBm, one-off copy). Three ways of delaying GA's rise were tried in one-off runs and left out: halving both A1 and WA (low range -7.16 dBm at ss, 85 C, under its -7 dBm), A1 at 0.71 and WA at half size (-6.84 dBm there, 0.41 dB off a 0.57 dB margin), and two more inverters in GA's chain (GA then 0.08 of a period late). The fourth, A1 halved (GA rises with GB) with the decoupling tripled to 10.8 pF, held the new rows in `signoff sim` runs: 1.896 V at tt, -20 C, 1.65 V and 1.942 V at +2 dBm (ff, -20 C, 1.65 V), at a cost of 0.02 dB in the high range and 0.14 dB in the low range at ss, 85 C. But it moved READY's cut of the first GB pulse (below) onto the en_pulse deck's own phase: a 408 ps EN pulse at ss, -20 C, 1.65 V reached 2.102 V against 1.952 V, which fails the pulse_vds_ss_cold row. So it waits for the enable below, and the netlists keep their earlier sizes. The rows stay listed with their figures.
 
-**READY can cut the first GB pulse short.** In `signoff sim` runs of the en_pulse deck at ss, -20 C and 1.65 V (2 ns pulse, switch extracted), moving EN's fall 4/16 and 5/16 of a period later cut the first GB pulse after READY to 0.328 and 0.234 of a period (0.375 otherwise), and the stack reached 2.002 V and 2.044 V. ENL rises part-way through a high half of Y, so ZB starts its pulse late. In one-off runs, a latch that passes ENL's rise only in the first gate delays of Y's low half kept the first pulse whole (0.391 of a period) and the stack at 1.863 V at those phases. It is not in the netlists yet, for the same reason.
+**READY can cut the first GB pulse short.** ENL rises when READY does, at any phase of the carrier, and the footers of ZA and ZB take about 200 ps more to come up (tt, -20 C, 1.65 V). If that lands in a high half of Y, ZB starts its pulse late and the pulse is cut. In `signoff sim` runs at ss, -20 C and 1.65 V (switch extracted), moving EN's fall over sixteen phases took the stack to 2.044 V after a 2 ns EN pulse (5/16 of a period later than the deck's own timing) and to 2.052 V after a wake-up aborted 8 ns in (6/16), and moving EN's rise from a long power-down took it to 2.090 V (12/16). Five enables were tried. A latch set by a NOR of Y and Y through three inverters set at ss, -20 C but not at tt, -20 C, 1.65 V, where the set pulse reached only 1.09 V and the amplifier never started. A master-slave flop clocked by Y and a local complement sampled at Y's fall, but its footers were up only 354 ps and 587 ps after Y fell at tt, -20 C, 1.65 V, against a 227 ps low half. Flops clocked by X and Y with strong footer drivers came out whole at most phases, but ENL rising within about 25 ps of Y's fall left the master settling into the slave, and the first pulses came out 0.37 of a period wide against 0.49 (one-off runs at ss, -20 C, 1.65 V). Three latches (ENL taken while Y is low, passed on while Y is high and to the footers while Y is low), hung from VDDI, gave whole first pulses at every phase tried at six corner points (one-off runs), and in `signoff sim` runs with the A1 mend the stack at 1.909 V after the 2 ns pulse, 1.814 V after the aborted wake-up over sixteen phases and 1.825 V with EN rising at eight phases at tt, -20 C; but their clock gates (about 2 um2 on X and Y) narrowed every gate pulse by about 0.02 of a period at ss, 85 C, 1.35 V, and the high range fell to 5.86 dBm there, under the specification's 6 dBm. A dummy load of the same gate area on X and Y narrowed the pulses alike, so it is the load and not the latches' logic. Clocking the latches from a buffer on X cut that load to 0.5 um2, but at ss, 1.35 V the buffer's small PMOS left its output short of the rail, and at ss, -20 C, 1.35 V no pulse passed. The three rows of the EN sequences stay listed with their figures.
 
 ## Wake-up from any state
 
