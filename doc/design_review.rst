@@ -141,7 +141,7 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - The gates are released before VCAS is up. The hold released about 60 ns after IDRV starts, while VCAS's 3.6 pF needed 100 ns or more, and the first pulses saw 0.6 V to 1.0 V on the cascode gates. Pulling VCAS to VSS at shutdown would overstress the cascode's gate-drain.
      - Blocks enable_vds
      - VCAS is held at VDD in power-down. A unit of the bias mirror against a 150 kohm reference says when the bias is valid, which ends the start-up kick and lets the VCAS hold go, a latch keeps the kick from firing again until EN falls, and READY is taken from that hold's own gate, so the driver's chain starts only after the hand-over. The clamp divider is cut in power-down and rejoins with EN.
-     - Now: enable_vds at every corner at 1.65 V, 1.942 V at ss_cold in CI (listed against the plan's 1.9 V as enable_vds_target), and wakeup_time at every corner, 75.5 ns at most.
+     - Now: enable_vds at every corner at 1.65 V, 1.946 V at ss_cold in CI (listed against the plan's 1.9 V as enable_vds_target), and wakeup_time at every corner, 75.5 ns at most.
    * - P5
      - The enable bench is shorter than its limit. With a 500 ns limit the bench would need about 1,350 cycles, beyond the CI budget.
      - A check that cannot run within CI
@@ -171,7 +171,7 @@ The plan was reviewed before the circuits were designed, by working concrete cas
      - READY judged from nodes that the pulses move. Once the chain runs, the clamp gate follows 0.9 of the drain swing and VDDI gives about 2 pC a cycle, so a continuous judgment would drop READY at the first pulse.
      - Every wake-up row at every corner
      - READY is a latch: it rises once the bias is valid, a comparator reads the clamp divider's middle (CT) within 0.018 VCAS of its settled level, VCAS is within about 0.3 V of VDD, and the driver's PREP says that VDDI and R are up and the power-up hold has let go, and it then holds until EN falls. The judges run only while ON is high and READY low.
-     - Now: the pulse and abort rows, enable_vds and ramp_vds. CI: enable_vds 1.942 V at ss_cold 1.65 V (1.965 V before) and 1.809 V at tt 1.65 V (1.970 V before).
+     - Now: the pulse and abort rows, enable_vds and ramp_vds. CI: enable_vds 1.946 V at ss_cold 1.65 V (1.965 V before) and 1.812 V at tt 1.65 V (1.970 V before).
    * - E6
      - Found by the supply-ramp bench after the review. After a 10 ns supply ramp with the carrier present at ff_cold 1.65 V, READY rose while the power-up hold was fading, IN was still pulled down, and the first gate pulses came short and late, so cascode B reached 2.09 V.
      - Blocks the stack at power-up with the carrier present

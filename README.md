@@ -44,7 +44,7 @@ All figures are from CI's `signoff run signoff/jabifa.toml` of this revision: th
 | Bias loop gain | at most 0.9 | 0.47 | tt | 0.43 |
 | Supply current in power-down, no carrier | at most 1 uA | 0.210 uA | ff_hot | 0.79 uA |
 | Wake-up, EN rising to every later cycle within 1 dB of the settled output | at most 300 ns | 75.5 ns | ss_cold | 225 ns |
-| Stack Vds while EN rises and falls, carrier present, 1.65 V | at most 2.0 V | 1.942 V | ss_cold | 0.058 V |
+| Stack Vds while EN rises and falls, carrier present, 1.65 V | at most 2.0 V | 1.946 V | ss_cold | 0.054 V |
 | PAE, high range (stretch) | at least 40 % | 27.9 % | tt | missed by 12.1 points |
 | Low range drain efficiency (stretch) | at least 15 % | 8.3 % | ss_hot | missed by 6.7 points |
 | Model against transistors, high range output power | at most 0.5 dB | 0.03 dB | tt | 0.47 dB |
@@ -158,4 +158,4 @@ Run the tests, draw the switch, then `signoff run` on each configuration in sign
 
 `make layout` draws the switch into build/layout, `make layout-png` plots it, `make tune` recomputes the output network and `make crossings` writes the crossings report. `make sweeps` runs the model over drive, supply and temperature with transistor check points, and the model against the transistors at every corner, and writes doc/sweeps.csv and doc/model_corners.csv. `make plots` then draws the datasheet's curves into doc/, and `make plot-enable`, which it includes, draws the wake-up and shutdown curves from one enable run at ss_cold. `.ci/run` installs what CI needs, runs `make check`, and prints the CPU time of each bench with the switch extracted and, at tt, on its schematic.
 
-CI aims at 30 minutes on 8 cores and takes longer. The clean-clone run of `.ci/run` for this revision took 59 minutes (make check 3444 s). The EN pulse, aborted wake-up and supply-ramp benches took 6,264 core-seconds of ngspice in that run and the enable bench 4,063 (2,927 in the run of the first version of the wake-up from any state, against 3,700 before its EN-high time was cut from 340 ns to 200 ns). Every bench ran 1.3 to 1.8 times slower in the final run than in that earlier one, so the wall time is listed as ci_time in signoff/pending.
+CI aims at 30 minutes on 8 cores and takes longer. The clean-clone run of `.ci/run` for this revision (41542a9) took 100 minutes (make check 5823 s); with the stack rows over the carrier's phase, en_pulse took 7,559, en_abort 6,677 and the enable bench 12,576 core-seconds of ngspice. The run of the revision that brought the wake-up from any state took 59 minutes (make check 3444 s), with 6,264 core-seconds for the EN pulse, aborted wake-up and supply-ramp benches and 4,063 for the enable bench (2,927 in the run of the first version of the wake-up from any state, against 3,700 before its EN-high time was cut from 340 ns to 200 ns), and every bench ran 1.3 to 1.8 times slower in it than in that first one. The wall time is listed as ci_time in signoff/pending.

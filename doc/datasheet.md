@@ -121,14 +121,14 @@ The table gives the figures per corner from CI's `signoff run` of this revision 
 
 | Corner | Power-down current | Wake-up | Settled output | Stack peak, EN edges, 1.65 V | Output in power-down | Overshoot |
 |---|---|---|---|---|---|---|
-| tt, 1.5 V, 27 C | 1.5 nA | 56.7 ns | 8.88 dBm | 1.809 V | -106.8 dBm | 0.00 dB |
-| ss, 1.35 V, -20 C | 0.4 nA | 75.5 ns | 6.94 dBm | 1.942 V | -108.2 dBm | 0.00 dB |
-| ss, 1.35 V, 85 C | 8.5 nA | 74.3 ns | 6.28 dBm | 1.726 V | -107.2 dBm | 0.00 dB |
+| tt, 1.5 V, 27 C | 1.5 nA | 56.7 ns | 8.88 dBm | 1.812 V | -106.8 dBm | 0.00 dB |
+| ss, 1.35 V, -20 C | 0.4 nA | 75.5 ns | 6.94 dBm | 1.946 V | -108.2 dBm | 0.00 dB |
+| ss, 1.35 V, 85 C | 8.5 nA | 74.3 ns | 6.28 dBm | 1.730 V | -107.2 dBm | 0.00 dB |
 | ff, 1.65 V, -20 C | 0.8 nA | 42.0 ns | 10.54 dBm | 1.899 V | -107.0 dBm | 0.13 dB |
 | ff, 1.65 V, 85 C | 210 nA | 44.9 ns | 9.87 dBm | 1.811 V | -104.7 dBm | 0.00 dB |
 | Limit | at most 1 uA | at most 300 ns | at least 6 dBm (project) | at most 2.0 V | at most -47 dBm (project) | at most 1 dB (project) |
 
-The output limit in power-down is the receiver spurious limit from 1 GHz to 12.75 GHz of the European harmonised standard for wideband transmission systems in the 2.4 GHz band. The stack's least margin at EN's edges is 0.058 V at ss, -20 C and 1.65 V (1.942 V), against 1.965 V before READY waited for the clamp gate, and at tt and 1.65 V it fell from 1.970 V to 1.809 V. Two carrier periods after EN falls, GA and GB are at most 10 mV at every corner, and at most 9 mV at each of eight phases of EN's fall at ss and ff, -20 C and 1.65 V, where the stack peaks at 1.952 V and 1.916 V, at the carrier's start. In power-down with +6 dBm at RFIN no driver transistor sees more than 1.78 V across any two terminals (ff, -20 C, 1.65 V). The wake-up is 42 ns to 75 ns, against 10 ns to 28 ns before READY waited for the clamp gate, and the power-down current at ff, 85 C rose from 108 nA to 210 nA with the power-down completion's second probe.
+The output limit in power-down is the receiver spurious limit from 1 GHz to 12.75 GHz of the European harmonised standard for wideband transmission systems in the 2.4 GHz band. The stack's least margin at EN's edges is 0.054 V at ss, -20 C and 1.65 V (1.946 V), against 1.965 V before READY waited for the clamp gate, and at tt and 1.65 V it is 1.812 V, against 1.970 V before. Two carrier periods after EN falls, GA and GB are at most 10 mV at every corner, and at most 9 mV at each of eight phases of EN's fall at ss and ff, -20 C and 1.65 V, where the stack peaks at 1.952 V and 1.916 V, at the carrier's start. In power-down with +6 dBm at RFIN no driver transistor sees more than 1.78 V across any two terminals (ff, -20 C, 1.65 V). The wake-up is 42 ns to 75 ns, against 10 ns to 28 ns before READY waited for the clamp gate, and the power-down current at ff, 85 C rose from 108 nA to 210 nA with the power-down completion's second probe.
 
 ### EN pulses and an aborted wake-up
 
