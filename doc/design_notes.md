@@ -189,3 +189,5 @@ Every version held the stack into 3:1 on the phases tried (1.81 V at ff, -20 C a
 **The antenna deck stopped on pi.** ngspice knows no pi in `.param` expressions, so the deck's first version failed on every parameter derived from the phase. It now writes out the constant.
 
 **The model bench lost its harness.** The model bench copies the acceptance harness into its own decks. Once the stack peaks moved to their own include and the 50 ohm load out of the shared sources, it refused the harness and its behavioural deck ran with RFOUT unloaded, so model_pout gave no value in CI's run of c235a3d. The bench now inlines the include and loads its behavioural deck itself (model_pout 0.027 dB at tt in one run).
+
+**The enable deck stopped at one phase of EN's rise.** With EN's rise at 4/16 of a period after the 49th cycle, ngspice stopped at EN's corner with timestep too small: at tt, -20 C, 1.65 V with the A1 trial and with the three-latch trial, and at ss, -20 C, 1.65 V on the landed circuit. In a one-off copy of the tt deck, EN's rise 0.1 ps later ran. The deck now puts EN's rise 1 ps after the phase, which moved enable_vds from 1.942 V to 1.946 V at ss_cold 1.65 V in CI.
